@@ -1,0 +1,41 @@
+PYTHON ?= python3
+BUILD := build
+LOGIC_SEED ?= 1
+OUT ?= $(BUILD)/encoder_reset
+
+.PHONY: all setup tables logic encoder-reset sim test clean
+
+all: tables logic
+
+tables: $(BUILD)/tables/tables.md
+
+$(BUILD)/tables/tables.md: weldsm/tables.py weldsm/kit.py signoff/weldsm.limits.toml
+	$(PYTHON) -m weldsm.tables --out $(BUILD)/tables
+
+# vlnggen names its library after the first .v source, and these are .sv, so it writes .so
+logic: $(BUILD)/logic/weldsm_cosim.so
+
+$(BUILD)/logic/weldsm_cosim.so: logic/weldsm_logic.sv logic/weldsm_cosim.sv
+	rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
+	cd $(BUILD)/logic && ngspice vlnggen -- -Wall -Wno-DECLFILENAME --top-module weldsm_cosim -GSEED=$(LOGIC_SEED) \
+		$(CURDIR)/logic/weldsm_logic.sv $(CURDIR)/logic/weldsm_cosim.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -f $(BUILD)/logic/.so || { tail -20 $(BUILD)/logic/vlnggen.log; exit 1; }
+	mv $(BUILD)/logic/.so $@
+
+encoder-reset:
+	mkdir -p $(OUT)
+	iverilog -g2012 -o $(OUT)/encoder_reset.vvp benches/encoder_reset_tb.sv logic/weldsm_logic.sv
+	vvp -n $(OUT)/encoder_reset.vvp
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# the typical transistor run of the whole modulator
+sim: setup all
+	signoff sim signoff/weldsm.toml modulator --corner tt
+
+test: setup logic
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,92 @@
+`timescale 1ns / 1ps
+
+module encoder_reset_tb;
+    localparam real PERIOD = 390.625;
+
+    logic       lclk = 1'b0;
+    logic       pd = 1'b0;
+    logic       dem_en = 1'b1;
+    logic [7:0] t = 8'b0001_1111;
+    logic [7:0] d;
+    logic [3:0] code;
+    logic       rst_int;
+
+    int unknown_outputs = 0;
+    int sequence_errors = 0;
+    int checks = 0;
+    int seed = 20261;
+
+    weldsm_logic dut (.lclk, .pd, .dem_en, .t, .d, .code, .rst_int);
+
+    task automatic count_unknown();
+        logic [12:0] outputs = {rst_int, code, d};
+        for (int i = 0; i < 13; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                unknown_outputs++;
+    endtask
+
+    task automatic expect_reset(input logic wanted, input string where);
+        checks++;
+        if (rst_int !== wanted) begin
+            sequence_errors++;
+            $display("rst_int is %b, not %b, %s at %0t", rst_int, wanted, where, $time);
+        end
+    endtask
+
+    // one lclk period: rise, then fall half-way
+    task automatic lclk_period(input logic [7:0] code_in);
+        t = code_in;
+        lclk = 1'b1;
+        #(PERIOD / 2);
+        lclk = 1'b0;
+        #(PERIOD / 2);
+    endtask
+
+    // pd high with lclk held still, then release and count the periods that rst_int stays high
+    task automatic power_cycle(input logic clock_level, input int periods_before, input int periods_after);
+        for (int n = 0; n < periods_before; n++)
+            lclk_period($urandom_range(0, 8) == 8 ? 8'hff : (8'hff >> (8 - $urandom_range(0, 7))));
+        lclk = clock_level;
+        #37 pd = 1'b1;
+        #100;
+        count_unknown();
+        expect_reset(1'b1, "in power-down");
+        #(PERIOD * 3);
+        count_unknown();
+        expect_reset(1'b1, "in power-down");
+        pd = 1'b0;
+        #(PERIOD / 3);
+        if (clock_level) begin
+            lclk = 1'b0;
+            #(PERIOD / 3);
+        end
+        count_unknown();
+        expect_reset(1'b1, "in the period of the release");
+        for (int period = 2; period <= periods_after; period++) begin
+            lclk = 1'b1;
+            #(PERIOD / 4);
+            expect_reset(period <= 3, $sformatf("early in period %0d after release", period));
+            #(PERIOD / 4);
+            lclk = 1'b0;
+            #(PERIOD / 2 - 1);
+            expect_reset(period <= 3, $sformatf("late in period %0d after release", period));
+            count_unknown();
+            #1;
+        end
+    endtask
+
+    initial begin
+        void'($urandom(seed));
+        #13;
+        power_cycle(1'b0, 0, 8);
+        dem_en = 1'b0;
+        power_cycle(1'b1, 5, 6);
+        dem_en = 1'b1;
+        power_cycle(1'b0, 9, 7);
+        power_cycle(1'b1, 2, 5);
+        if (checks == 0) $fatal(1, "no check ran");
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("sequence_errors = %0d", sequence_errors);
+        $finish;
+    end
+endmodule

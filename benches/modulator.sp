@@ -1,0 +1,27 @@
+* weldsm converting a -6 dBFS 12.8 kHz sine
+.include macro.sp
+
+.param tclk=390.625n tedge=1n trelease=0.52u tstop=78.125u
+.param fin=12.8k amplitude=0.125297 vcmin=0.25
+
+* differential input, 1 kOhm per side
+vinp inp_source 0 sin({vcmin} {amplitude} {fin} 0 0 0)
+rinp inp_source inp 1k
+vinn inn_source 0 sin({vcmin} {-amplitude} {fin} 0 0 0)
+rinn inn_source inn 1k
+
+* power-down released after a microsecond
+vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
+rpd pd_source pd 1k
+
+.option method=gear reltol=1e-3 klu
+.tran 10n {tstop}
+
+.control
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(rst_int) i(vvdd)
+run
+rusage cputime
+show all : as ad
+wrdata modulator.data v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(rst_int) i(vvdd)
+.endc
+.end

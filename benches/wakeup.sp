@@ -1,0 +1,25 @@
+* weldsm waking from power-down, released just after a clock rise
+.include macro.sp
+
+.param tclk=390.625n tedge=1n trelease=1.175u tstop=20u vcmin=0.25
+
+* input at mid-scale, 1 kOhm per side
+vinp inp_source 0 {vcmin}
+rinp inp_source inp 1k
+vinn inn_source 0 {vcmin}
+rinn inn_source inn 1k
+
+* release 3 ns after the third clock rise
+vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
+rpd pd_source pd 1k
+
+.option method=gear reltol=1e-3 klu
+.tran 10n {tstop}
+
+.control
+* output common modes, vcmo, bias sink currents and the fast-start device
+save v(xmodulator.v1p) v(xmodulator.v1n) v(xmodulator.v2p) v(xmodulator.v2n) v(xmodulator.vcmo) @n.xmodulator.xbias.xi1.nsg13_lv_nmos[ids] @n.xmodulator.xbias.xi2.nsg13_lv_nmos[ids] @n.xmodulator.xbias.xstart.nsg13_lv_nmos[ids]
+run
+wrdata wakeup.data v(xmodulator.v1p) v(xmodulator.v1n) v(xmodulator.v2p) v(xmodulator.v2n) v(xmodulator.vcmo) @n.xmodulator.xbias.xi1.nsg13_lv_nmos[ids] @n.xmodulator.xbias.xi2.nsg13_lv_nmos[ids] @n.xmodulator.xbias.xstart.nsg13_lv_nmos[ids]
+.endc
+.end

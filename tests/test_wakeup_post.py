@@ -1,0 +1,50 @@
+import numpy as np
+import pytest
+
+from weldsm import wakeup_post
+
+PERIOD = 390.625e-9
+PARAMETERS = {"tclk": PERIOD, "tstop": 20e-6, "trelease": 1.175e-6, "tedge": 1e-9}
+RELEASE = 1.175e-6 + 0.5e-9
+
+
+def record(cm_tau=0.2e-6, bias_tau=0.3e-6, cm_offset=0.0, faststart=0.0, bias=10e-6):
+    times = np.linspace(0, 20e-6, 40001)
+    after = np.clip(times - RELEASE, 0, None)
+    rising = np.where(times > RELEASE, 1 - np.exp(-after / bias_tau), 0.0)
+    cm = 0.6 + cm_offset + 0.3 * np.exp(-after / cm_tau)
+    return {"time": times, "v1p": cm + 0.05, "v1n": cm - 0.05, "v2p": cm.copy(), "v2n": cm.copy(),
+            "vcmo": np.full(len(times), 0.6), "ibias1": -bias * rising, "ibias2": -bias / 2 * rising,
+            "faststart": np.full(len(times), faststart)}
+
+
+def test_ready_is_the_slower_of_bias_and_common_mode():
+    # bias within 5% after tau ln 20, common mode within 20 mV of a 300 mV step after tau ln 15
+    for cm_tau, bias_tau in ((0.2e-6, 0.5e-6), (0.5e-6, 0.2e-6)):
+        figures, _ = wakeup_post.measure(record(cm_tau, bias_tau), PARAMETERS)
+        expected = max(bias_tau * np.log(20), cm_tau * np.log(15)) * 1e6
+        assert figures["ready_us"] == pytest.approx(expected, abs=PERIOD / 2 * 1e6)
+
+
+def test_settled_figures():
+    figures, _ = wakeup_post.measure(record(cm_offset=-0.025, faststart=0.2e-6), PARAMETERS)
+    assert figures["bias_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["faststart_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["cm_offset_mv"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_dead_bias_fails():
+    with pytest.raises(ValueError):
+        wakeup_post.measure(record(bias=0.0), PARAMETERS)
+
+
+def test_short_record_fails():
+    columns = {name: values[:20000] for name, values in record().items()}
+    with pytest.raises(ValueError):
+        wakeup_post.measure(columns, PARAMETERS)
+
+
+def test_samples_sit_before_each_edge():
+    times = wakeup_post.phase_ends(PERIOD, 1e-6, 2e-6)
+    assert np.allclose((times + 2e-9) / (PERIOD / 2), np.round((times + 2e-9) / (PERIOD / 2)))
+    assert times[0] > 1e-6 and times[-1] < 2e-6

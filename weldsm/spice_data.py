@@ -1,0 +1,70 @@
+"""Reading what ngspice writes: .param values of a deck, wrdata tables and errors in a log."""
+
+import re
+
+import numpy as np
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|"
+                    r"^.*(could not find|unknown subckt|unable to open).*")
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALES.get(match[2] or "", 1.0)
+
+
+def parameters(deck_text):
+    """The plain numbers given by .param lines; expressions are left out."""
+    found = {}
+    for line in deck_text.split("\n"):
+        if re.match(r"(?i)\s*\.param\s", line):
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}']+)", line):
+                try:
+                    found[name.lower()] = number(value)
+                except ValueError:
+                    pass
+    return found
+
+
+def table(path, names):
+    """A wrdata file of the named vectors: {'time': ..., name: ...}. wrdata repeats the time before each vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path} can't be read as an ngspice table: {error}") from None
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise ValueError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not {2 * len(names)} columns for {names}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not a number")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        if not np.array_equal(data[:, 2 * index], data[:, 0]):
+            raise ValueError(f"{path}: the time column of {name} differs from the first")
+        columns[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return columns
+
+
+def errors(log_text):
+    return [match.group(0).strip() for match in ERRORS.finditer(log_text)]
+
+
+def junction_areas(log_text):
+    """{device: (as, ad)} of the MOS devices in the output of 'show all : as ad'."""
+    found = {}
+    for section in re.findall(r"(?ms)^ *PSP\w*:.*?\n(.*?)(?:^\s*$|\Z)", log_text):
+        rows = {}
+        for line in section.split("\n"):
+            words = line.split()
+            if words:
+                rows.setdefault(words[0], []).extend(words[1:])
+        devices, areas, drains = rows.get("device", []), rows.get("as", []), rows.get("ad", [])
+        if not devices or len(areas) != len(devices) or len(drains) != len(devices):
+            raise ValueError("a block of 'show' output has devices without both junction areas")
+        for device, area, drain in zip(devices, areas, drains):
+            found[device] = (number(area), number(drain))
+    return found

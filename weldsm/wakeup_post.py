@@ -1,0 +1,72 @@
+"""Wake-up figures from the wakeup bench's record: ready time, settled bias, fast-start share and output common modes."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from weldsm import decimation, spice_data
+from weldsm.kit import ROOT
+
+DECK = ROOT / "benches" / "wakeup.sp"
+VECTORS = ["v1p", "v1n", "v2p", "v2n", "vcmo", "ibias1", "ibias2", "faststart"]
+CM_BAND = 0.020
+BIAS_BAND = 0.05
+SETTLED_WINDOW = 2e-6
+GUARD = 2e-9
+
+
+def phase_ends(period, start, stop):
+    """Instants just before each clock edge, where the next stage takes the integrator outputs."""
+    edges = np.arange(np.ceil(start / (period / 2)), np.floor(stop / (period / 2)) + 1) * period / 2
+    return edges[(edges - GUARD > start) & (edges <= stop)] - GUARD
+
+
+def settled(times, values, stop):
+    window = times >= stop - SETTLED_WINDOW
+    if window.sum() < 2:
+        raise ValueError("the record is too short for a settled value")
+    return float(np.mean(values[window]))
+
+
+def measure(columns, parameters):
+    period, stop = parameters["tclk"], parameters["tstop"]
+    release = parameters["trelease"] + parameters["tedge"] / 2
+    times = phase_ends(period, release, columns["time"][-1])
+    if columns["time"][-1] < stop * 0.999:
+        raise ValueError(f"the record ends at {columns['time'][-1] * 1e6:.3g} us, before {stop * 1e6:.3g} us")
+    sample = {name: np.interp(times, columns["time"], columns[name]) for name in VECTORS}
+    watched = {
+        "cm1": ((sample["v1p"] + sample["v1n"]) / 2, lambda final: CM_BAND),
+        "cm2": ((sample["v2p"] + sample["v2n"]) / 2, lambda final: CM_BAND),
+        "ibias1": (np.abs(sample["ibias1"]), lambda final: BIAS_BAND * final),
+        "ibias2": (np.abs(sample["ibias2"]), lambda final: BIAS_BAND * final),
+    }
+    finals, ready = {}, {}
+    for name, (values, band) in watched.items():
+        finals[name] = settled(times, values, stop)
+        if band(finals[name]) <= 0:
+            raise ValueError(f"{name} settles at {finals[name]:g}, so it has no band")
+        ready[name] = decimation.last_exit(times, values, finals[name], band(finals[name])) - release
+    vcmo = settled(times, sample["vcmo"], stop)
+    faststart = settled(times, np.abs(sample["faststart"]), stop)
+    return {
+        "ready_us": max(ready.values()) * 1e6,
+        "bias_ua": finals["ibias1"] * 1e6,
+        "faststart_pct": 100 * faststart / finals["ibias1"],
+        "cm_offset_mv": 1e3 * max(abs(finals["cm1"] - vcmo), abs(finals["cm2"] - vcmo)),
+    }, ready
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    columns = spice_data.table(folder / "wakeup.data", VECTORS)
+    figures, ready = measure(columns, spice_data.parameters(DECK.read_text()))
+    for name, value in ready.items():
+        print(f"ready_{name}_us = {value * 1e6:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
