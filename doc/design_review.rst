@@ -5,7 +5,12 @@ The plan was reviewed before design work by readers who had no part in it. They 
 it by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of
 the longest run) and reported only faults that they could show. The figures in the failing cases are hand
 estimates from the PDK's process specification and model files, not simulations. The plan was fixed for each
-finding before any block was drawn.
+finding before any block was drawn. Findings 10 and 11 came from a second reading of the plan, also by hand.
+
+Findings 12 to 16 came from a review of the first transistor modulator. Its netlists were read, two loop benches
+were run again with the phases swapped, and the whole circuit was run with DC inputs and the logic alone on the
+recorded events. Those runs were made outside the project, and their figures are schematic simulations at the
+corner named.
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +95,66 @@ finding before any block was drawn.
      - minor
      - The run is measured and recorded at the typical corner, and few nodes are saved.
      - CPU time recorded beside the modulator bench in signoff/weldsm.toml and in the README.
+   * - 10
+     - The logic sits on VDDSW, which is 0 V in power-down and returns only after PD falls, so its asynchronous
+       reset by PD ends before its supply is up. rst_int can then come up 0 and release the integrators before
+       the bias runs, and the reset length varies. The Verilator and Icarus logic keeps its state without a supply,
+       so no bench shows it.
+     - serious
+     - The logic is reset by an always-on signal from clockgen, released once VDDSW is up and before the first
+       lclk rise, and the modulator brings that reset and VDDSW out.
+     - Not yet built: the reset, its ports and the wakeup bench's two margins (VDDSW at 90% to the fall of the
+       reset, and that fall to the first lclk rise) come with the corner closure. Listed in signoff/pending.
+   * - 11
+     - SNDR and SFDR had no stated tone. The 12.8 kHz agreement sine puts every harmonic above 20 kHz, so a
+       -60 dBc third harmonic leaves both rows passing while a 3 kHz input would give about 60 dB.
+     - serious
+     - The model's SNDR and SFDR use bin 101 of 65536 samples (3.945 kHz), so harmonics two to five fall in band.
+     - Not yet built: rows sndr, sfdr and sndr_stretch come with the Python model.
+   * - 12
+     - At slow the folding nodes of OTA1 sit at 0.369 V and its NMOS output cascodes at a VDS of 0.168 V against a
+       VDSAT of 0.111 V, so an output leaves saturation 57 mV under its quiescent 0.538 V. v1 swings 0.105 V a side
+       at -3 dBFS and 0.14 V at full scale, so the gain collapses on each negative peak, which the -6 dBFS function
+       row cannot see.
+     - serious
+     - Centre the output window (folding-node bias, cascode sizes, VCMO).
+     - Not yet built: a DC-gain bench with the outputs held 0.14 V a side either way, with a project row of 60 dB
+       for OTA1 at every corner. Listed in signoff/pending.
+   * - 13
+     - In phi1 the feedback factor rises and the load falls. With phi1 held, OTA2 has 31 deg of phase margin at
+       fast and 25 to 26 deg of common-mode margin at every corner, and OTA1 46 deg at fast. The phi2 bench of OTA1
+       carries the 400 fF sampling load of integ2, which is on v1 only in phi1.
+     - serious
+     - Compensate both OTAs for phi1 and bench each phase with its own loads.
+     - Not yet built: phi1 loop benches with project rows of 45 deg for both margins of both OTAs at every corner.
+       Listed in signoff/pending.
+   * - 14
+     - The whole-circuit run takes about 25 CPU s a clock (1,250 time points a clock at 27 ms). 43% of the points
+       are under 10 ps, because the marker sources' 1 ps edges make breakpoint pairs. The modulator bench takes
+       over an hour a corner and CI about 75 minutes, before the layout and the model.
+     - serious
+     - Mend the time-step collapse at the comparator edges at its cause, then measure the other levers. The run
+       must hold with a DC input of 0.9 FS of each sign.
+     - Not yet built: make benchmark and the DC-input bench come with the corner closure. Listed in
+       signoff/pending.
+   * - 15
+     - bias_start is signed (a dead core scores -100%) and the cut of the power-down pulse is printed but not held.
+       int1_settling counts from the rise of phi2, about 8 ns after the half period starts, with a band relative to
+       the measured step. The wake-up time is the last sample outside the band, half a period early. The junction
+       area check keys devices by truncated names and reads 11 of 996.
+     - minor
+     - Take the magnitude and hold the cut, count from the CLK fall and hold the step within 1% of 125 mV, take the
+       first sample in band after the last exit, and check every column.
+     - Not yet built: bias_ramp, int1_step, wakeup and the modulator bench are mended with the corner closure.
+       Listed in signoff/pending.
+   * - 16
+     - At slow with a DC input of +0.4 V (0.8 FS) the code sat at 6 for all 56 clocks of a 24 us run while the
+       quantizer gave t = 11111111, so the encoder in the loop lost two units. The RTL in Icarus conserved the code
+       on the same events, and the logic in d_cosim conserved it only with a 10 ps delay. d_cosim drops output
+       changes when its inputs change again within its delay, and the eight comparator outputs arrive a fraction
+       of a nanosecond apart.
+     - serious
+     - Give the logic in d_cosim a delay that the input spread cannot fall within, model the encoder latency where
+       no event is lost, and check code conservation in every whole-circuit run.
+     - Not yet built: a project row in the modulator bench (clocks in which d and t differ in the number of bits
+       high, 0 at every corner) and the DC-input run at 0.9 FS. Listed in signoff/pending.

@@ -100,6 +100,7 @@ def test_parameters_and_numbers():
 def test_errors_found_in_a_log():
     assert spice_data.errors("doing analysis\nError: no such vector v(x)\n")
     assert spice_data.errors("trouble: Timestep too small; time = 1e-6")
+    assert spice_data.errors("Instance: a.xlogic.acore   Message: d_cosim failed to load simulation binary x.so.")
     assert not spice_data.errors("Note: Simulation executed from .control section\n")
 
 

@@ -6,7 +6,7 @@ import numpy as np
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|"
-                    r"^.*(could not find|unknown subckt|unable to open).*")
+                    r"^.*(could not find|unknown subckt|unable to open|cannot open|failed to load).*")
 
 
 def number(text):

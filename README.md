@@ -46,7 +46,8 @@ The second builds everything and passes the tests:
 make test
 ```
 
-`.ci/run` does both of these and then runs `signoff run` on every configuration in `signoff/`.
+`.ci/run` builds everything, passes the tests and then runs `signoff run` on every configuration in
+`signoff/`, which simulates the modulator at every corner along with the other benches.
 
 The tools used are ngspice 45 with its Verilator bridge (`ngspice vlnggen`), Verilator 5, Icarus Verilog,
 Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
