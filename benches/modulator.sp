@@ -20,7 +20,6 @@ rpd pd_source pd 1k
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(rst_int) i(vvdd)
 run
-rusage cputime
 show all : as ad
 wrdata modulator.data v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(rst_int) i(vvdd)
 .endc

@@ -175,3 +175,13 @@ Long decoupling devices
    stalled with them and completed with L = 2 um devices or with MIM capacitors, while the run of all
    eight comparators stalled with either until the breakpoints were added. The decoupling is now four
    PMOS of L = 2 um with the same gate area.
+
+Junction areas read by truncated names
+   The modulator bench read the junction areas from ngspice's ``show`` and kept them by device name. show
+   cuts names to 20 characters, so the 996 MOS devices collapsed onto 11 names and a zero area could hide
+   behind a repeated name. The bench now checks every column that show prints and counts them.
+
+CPU time of the whole-circuit run
+   The deck asked ngspice for ``rusage cputime``, which printed nothing in a batch run under the bench, so no
+   CPU time was recorded. The bench now takes the CPU time of the ngspice process from the operating system
+   and prints it with the number of time points.

@@ -116,7 +116,15 @@ Note: Simulation executed from .control section
 
 def test_junction_areas_are_read_per_device():
     areas = spice_data.junction_areas(SHOW)
-    assert areas == {"n.x1.xp.nsg13_lv_pmos": (6.8e-13, 3.8e-13), "n.x1.xn.nsg13_lv_nmos": (3.4e-13, 0.0)}
+    assert areas == [("n.x1.xp.nsg13_lv_pmos", 6.8e-13, 3.8e-13), ("n.x1.xn.nsg13_lv_nmos", 3.4e-13, 0.0)]
+
+
+def test_junction_areas_count_devices_whose_cut_names_repeat():
+    # show cuts names to 20 characters, so two blocks of the same subcircuit show the same names
+    cut = SHOW.replace("n.x1.xp.nsg13_lv_pmos", "n.xmodulator.xquantiz").replace("n.x1.xn.nsg13_lv_nmos", "n.xmodulator.xquantiz")
+    areas = spice_data.junction_areas(cut + cut.replace("3.4e-13", "5e-13"))
+    assert len(areas) == 4
+    assert [area for _, area, _ in areas] == [6.8e-13, 3.4e-13, 6.8e-13, 5e-13]
 
 
 def test_junction_areas_with_a_missing_row_fail():

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -72,7 +73,10 @@ def main():
     deck.write_text(compose(deck_text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     (folder / "modulator.data").unlink(missing_ok=True)
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = done.stdout + done.stderr
     (folder / "modulator.log").write_text(log)
     problems = spice_data.errors(log) + [f"exit code {done.returncode}"] * bool(done.returncode)
@@ -83,7 +87,7 @@ def main():
     areas = spice_data.junction_areas(log)
     if not areas:
         sys.exit(f"the modulator log lists no MOS device; see {folder}/modulator.log")
-    if bare := [device for device, pair in areas.items() if min(pair) <= 0]:
+    if bare := [device for device, source, drain in areas if min(source, drain) <= 0]:
         sys.exit(f"{len(bare)} MOS devices have no junction area, {bare[0]} first; see {folder}/modulator.log")
 
     columns = spice_data.table(folder / "modulator.data", VECTORS)
@@ -92,8 +96,8 @@ def main():
     print(f"mos_devices = {len(areas)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if cpu := re.search(r"(?i)cpu time \(seconds\)\s*=\s*(\S+)|cputime\s*=\s*(\S+)", log):
-        print(f"cpu_s = {float(cpu[1] or cpu[2]):.6g}")
+    print(f"time_points = {len(columns['time'])}")
+    print(f"cpu_s = {cpu_s:.6g}")
 
 
 if __name__ == "__main__":

@@ -54,8 +54,10 @@ def errors(log_text):
 
 
 def junction_areas(log_text):
-    """{device: (as, ad)} of the MOS devices in the output of 'show all : as ad'."""
-    found = {}
+    """[(device, as, ad)] for every MOS column of 'show all : as ad', in the order shown.
+
+    show cuts device names to 20 characters, so names repeat and serve only to point at a device."""
+    found = []
     for section in re.findall(r"(?ms)^ *PSP\w*:.*?\n(.*?)(?:^\s*$|\Z)", log_text):
         rows = {}
         for line in section.split("\n"):
@@ -65,6 +67,5 @@ def junction_areas(log_text):
         devices, areas, drains = rows.get("device", []), rows.get("as", []), rows.get("ad", [])
         if not devices or len(areas) != len(devices) or len(drains) != len(devices):
             raise ValueError("a block of 'show' output has devices without both junction areas")
-        for device, area, drain in zip(devices, areas, drains):
-            found[device] = (number(area), number(drain))
+        found += [(device, number(area), number(drain)) for device, area, drain in zip(devices, areas, drains)]
     return found

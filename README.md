@@ -21,7 +21,37 @@ INP/INN --[ integ1: Cs1, Cint1, DAC1, OTA1 ]--v1--[ integ2: Cs2, Cint2, DAC2, OT
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic simulation: no block is drawn yet, so nothing is extracted, and the model
+does not exist yet. The figures come from `signoff run signoff/weldsm.toml` in `.ci/run` on a clean clone of
+commit b1c0b1e (2026-12-23), whose circuits, logic and benches are those of this tree. Rows marked extracted
+in the specification are held on the schematic until the first integrator is drawn.
+
+| Row | Limit | tt | slow | fast | Netlist |
+|---|---|---|---|---|---|
+| function_tt: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.047 | | | schematic |
+| function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.047 | 0.041 | 0.062 | schematic |
+| active_current (uA) | at most 600 | 238 | | | schematic |
+| powerdown_current, clock running (nA) | at most 200 | | | 110 | schematic |
+| wakeup (us) | at most 3.0 | 0.385 | 0.385 | 0.190 | schematic |
+| wakeup_stretch (us) | at most 1.5 (stretch) | 0.385 | 0.385 | 0.190 | schematic |
+| bias_level (uA) | at least 0.5 | 10.1 | 5.54 | 15.9 | schematic |
+| bias_start (%) | at most 5 | 0.0 | 0.0 | 0.0 | schematic |
+| ota1_gain (dB) | at least 60 | 67.8 | 70.7 | 64.1 | schematic |
+| ota1_pm (deg) | at least 55 | 78.4 | 83.7 | 73.0 | schematic |
+| ota1_cm_pm (deg) | at least 45 | 78.0 | 82.6 | 72.6 | schematic |
+| int1_settling (ns) | at most 195.3 | 74.6 | 119.0 | 44.6 | schematic |
+| ota2_pm (deg) | at least 55 | 81.6 | 86.0 | 79.2 | schematic |
+| ota2_cm_pm (deg) | at least 45 | 53.4 | 58.5 | 49.2 | schematic |
+| faststart_off, project row (% of bias) | at most 1 | 6e-5 | 2e-8 | 0.004 | schematic |
+| cm_level, project row (mV) | at most 20 | 4.0 | 2.7 | 10.8 | schematic |
+| encoder_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
+| reset_sequence, project row: rst_int sequence errors | 0 | 0 | | | RTL in Icarus |
+| sndr, sfdr, sndr_stretch, agreement | | not built | | | model |
+| encoder_checks, encoder_shaping, flow_slack, flow_violations | | not built | | | RTL and flow |
+
+The same run drew 135 uA at slow and 372 uA at fast while converting, which no row judges. Rows that are
+not built stand in `signoff/pending` with their reasons, as do the findings of the design review that are
+still open (doc/design_review.rst).
 
 ## Sign-off
 
