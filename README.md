@@ -23,7 +23,7 @@ INP/INN --[ integ1: Cs1, Cint1, DAC1, OTA1 ]--v1--[ integ2: Cs2, Cint2, DAC2, OT
 
 Every figure below is a schematic simulation: no block is drawn yet, so nothing is extracted, and the model
 does not exist yet. The figures come from `signoff run signoff/weldsm.toml` in `.ci/run` on a clean clone of
-commit b1c0b1e (2026-12-23), whose circuits, logic and benches are those of this tree. Rows marked extracted
+commit 4db7b82 (2026-12-23, 8 cores), whose circuits, logic and benches are those of this tree. Rows marked extracted
 in the specification are held on the schematic until the first integrator is drawn.
 
 | Row | Limit | tt | slow | fast | Netlist |
@@ -49,9 +49,14 @@ in the specification are held on the schematic until the first integrator is dra
 | sndr, sfdr, sndr_stretch, agreement | | not built | | | model |
 | encoder_checks, encoder_shaping, flow_slack, flow_violations | | not built | | | RTL and flow |
 
-The same run drew 135 uA at slow and 372 uA at fast while converting, which no row judges. Rows that are
-not built stand in `signoff/pending` with their reasons, as do the findings of the design review that are
-still open (doc/design_review.rst).
+The same run drew 135 uA at slow and 372 uA at fast while converting, which no row judges.
+
+The whole-circuit run is slow. In that CI run the typical modulator bench took 4,172 CPU seconds on one
+thread for 200 clocks (249,868 time points, about 1,250 a clock), slow and fast took 4,132 and 4,157 s, and
+`.ci/run` took 73 minutes.
+
+Rows that are not built stand in `signoff/pending` with their reasons, as do the findings of the design
+review that are still open (doc/design_review.rst).
 
 ## Sign-off
 
