@@ -178,10 +178,12 @@ Long decoupling devices
 
 Junction areas read by truncated names
    The modulator bench read the junction areas from ngspice's ``show`` and kept them by device name. show
-   cuts names to 20 characters, so the 996 MOS devices collapsed onto 11 names and a zero area could hide
-   behind a repeated name. The bench now checks every column that show prints and counts them.
+   cuts names to 20 characters, so the modulator's MOS devices collapsed onto 11 names (``mos_devices = 11``
+   in the .ci/run of commit b1c0b1e) and a zero area could hide behind a repeated name. The bench now checks
+   every column that show prints and counts them (996 devices, none without area, in the .ci/run of commit
+   4db7b82 at each corner).
 
 CPU time of the whole-circuit run
    The deck asked ngspice for ``rusage cputime``, which printed nothing in a batch run under the bench, so no
-   CPU time was recorded. The bench now takes the CPU time of the ngspice process from the operating system
+   CPU time was recorded (the .ci/run of commit b1c0b1e). The bench now takes the CPU time of the ngspice process from the operating system
    and prints it with the number of time points.

@@ -145,9 +145,9 @@ corner named.
      - minor
      - Take the magnitude and hold the cut, count from the CLK fall and hold the step within 1% of 125 mV, take the
        first sample in band after the last exit, and check every column.
-     - The modulator bench now checks the junction areas of every MOS column that ngspice shows (996 devices).
-       Not yet built: bias_ramp, int1_step and wakeup are mended with the corner closure. Listed in
-       signoff/pending.
+     - The modulator bench now checks the junction areas of every MOS column that ngspice shows (996 devices
+       in the .ci/run of commit 4db7b82). Not yet built: bias_ramp, int1_step and wakeup are mended with the
+       corner closure. Listed in signoff/pending.
    * - 16
      - At slow with a DC input of +0.4 V (0.8 FS) the code sat at 6 for all 56 clocks of a 24 us run while the
        quantizer gave t = 11111111, so the encoder in the loop lost two units. The RTL in Icarus conserved the code
