@@ -3,7 +3,7 @@ BUILD := build
 LOGIC_SEED ?= 1
 OUT ?= $(BUILD)/encoder_reset
 
-.PHONY: all setup tables logic encoder-reset sim test clean
+.PHONY: all setup tables logic encoder-reset sim benchmark crossings test clean
 
 all: tables logic
 
@@ -33,6 +33,20 @@ setup:
 # the typical transistor run of the whole modulator
 sim: setup all
 	signoff sim signoff/weldsm.toml modulator --corner tt
+
+# cpu time, time points a clock and tracking error of the typical run
+benchmark: setup all
+	mkdir -p $(BUILD)
+	signoff sim signoff/weldsm.toml modulator --corner tt -j 1 --out $(BUILD)/benchmark > $(BUILD)/benchmark.log 2>&1 \
+		|| { cat $(BUILD)/benchmark.log; exit 1; }
+	tr ',' '\n' < $(BUILD)/benchmark.log | grep -E '\b(cpu_s|points_per_clock|tracking_error_pct)=' > $(BUILD)/benchmark.txt \
+		|| { cat $(BUILD)/benchmark.log; exit 1; }
+	test $$(wc -l < $(BUILD)/benchmark.txt) -eq 3 || { cat $(BUILD)/benchmark.log; exit 1; }
+	cat $(BUILD)/benchmark.txt
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges
+crossings: setup all
+	$(PYTHON) -m weldsm.crossings
 
 test: setup logic
 	$(PYTHON) -m pytest -q tests

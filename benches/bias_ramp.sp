@@ -46,12 +46,14 @@ meas tran i_release avg i(vm1) from=t_b1 to=t_b2
 * the pulse must have cut the bias
 let t_c1 = tpd0c - 1u
 let t_c2 = tpd0c - 0.1u
-meas tran i_off max i(vm1) from=t_c1 to=t_c2
+let i_abs = abs(i(vm1))
+meas tran i_off max i_abs from=t_c1 to=t_c2
 
 let ramp_ua = 1e6*i_ramp
 let release_ua = 1e6*i_release
 let pulse_off_na = 1e9*i_off
-let start_error_pct = 100*(i_ramp - i_release)/i_release
-print start_error_pct ramp_ua release_ua pulse_off_na
+let pulse_off_pct = 100*i_off/abs(i_release)
+let start_error_pct = 100*abs(i_ramp - i_release)/abs(i_release)
+print start_error_pct ramp_ua release_ua pulse_off_na pulse_off_pct
 .endc
 .end

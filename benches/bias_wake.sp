@@ -64,8 +64,8 @@ let idd_ua = -1e6*(idd_fin + iload_fin)
 let t_s1 = trstc - 0.3u
 let t_s2 = trstc - 0.05u
 meas tran vs_fin avg v(vcmo) from=t_s1 to=t_s2
-let vcmo_stiff_mv = 1e3*(vs_fin - vdd/2)
-let vcmo_weak_mv = 1e3*(vw_fin - vdd/2)
+let vcmo_stiff_mv = 1e3*(vs_fin - 0.525*vdd)
+let vcmo_weak_mv = 1e3*(vw_fin - 0.525*vdd)
 let vcmo_error_mv = abs(vcmo_stiff_mv)
 if abs(vcmo_weak_mv) > vcmo_error_mv
   let vcmo_error_mv = abs(vcmo_weak_mv)

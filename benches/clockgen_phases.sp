@@ -15,7 +15,7 @@ vpd pd_src 0 pwl(0 {vdd} {trel-1n} {vdd} {trel} 0)
 rpd pd_src pd 1k
 
 xgate pd vdd vddsw 0 powergate
-xclk clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk vddsw vdd 0 clockgen
+xclk clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd 0 clockgen
 
 * switch gates of two integrators, wire included
 cl_phi1 phi1 0 1p
@@ -31,13 +31,15 @@ cl_phi2db phi2db 0 1.5p
 cl_phic phic 0 0.3p
 * one logic input and 200 um of wire
 cl_lclk lclk 0 25f
+* every register of the logic and 300 um of wire
+cl_lrst lrst 0 50f
 
 .option method=gear reltol=1e-4
 .csparam vddc={vdd}
 .tran 0.1n {tstop}
 
 .control
-save v(clk) v(pd) v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(phic) v(lclk) v(vddsw) i(vdd)
+save v(clk) v(pd) v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(phic) v(lclk) v(lrst) v(vddsw) i(vdd)
 run
 let vdd = vddc
 let half = vdd/2
@@ -51,6 +53,16 @@ let tm = tb - 4*tp
 meas tran t_pd when v(pd)=half fall=1
 meas tran t_first when v(phi1)=half rise=1
 let sync_delay_ns = (t_first - t_pd)*1e9
+
+* logic reset: released once vddsw is up, and before the first lclk rise
+let vgood = 0.9*vdd
+meas tran t_good when v(vddsw)=vgood rise=1 td=t_pd
+meas tran t_lrst when v(lrst)=half fall=1 td=t_pd
+meas tran t_lclk when v(lclk)=half rise=1 td=t_pd
+let supply_margin_ns = (t_lrst - t_good)*1e9
+let clock_margin_ns = (t_lclk - t_lrst)*1e9
+meas tran lrst_max max v(lrst) from=ta to=tb
+let lrst_run_mv = 1e3*lrst_max
 * no phase may pulse while the release is synchronised
 let tw = t_first - 1e-9
 meas tran w1 max v(phi1d) from=t_pd to=tw
@@ -165,6 +177,7 @@ meas tran lo2 min v(phi1db) from=0.2e-6 to=3e-6
 meas tran lo3 min v(phi2b) from=0.2e-6 to=3e-6
 meas tran lo4 min v(phi2db) from=0.2e-6 to=3e-6
 meas tran lo5 min v(lclk) from=0.2e-6 to=3e-6
+meas tran lo6 min v(lrst) from=0.2e-6 to=3e-6
 let pd_phase_high_mv = 1e3*hi1
 if hi2*1e3 > pd_phase_high_mv
   let pd_phase_high_mv = 1e3*hi2
@@ -191,8 +204,11 @@ end
 if 1e3*(vdd - lo5) > pd_complement_low_mv
   let pd_complement_low_mv = 1e3*(vdd - lo5)
 end
+if 1e3*(vdd - lo6) > pd_complement_low_mv
+  let pd_complement_low_mv = 1e3*(vdd - lo6)
+end
 let pd_vddsw_mv = 1e3*hi6
 
-print sync_delay_ns wake_glitch_mv nonoverlap_ns edge_ns nonoverlap12_ns nonoverlap21_ns phi1d_delay_ns phi2d_delay_ns phic_delay_ns phic_fall_ns lclk_delay_ns idd_ua pd_idd_na pd_phase_high_mv pd_complement_low_mv pd_vddsw_mv
+print supply_margin_ns clock_margin_ns lrst_run_mv sync_delay_ns wake_glitch_mv nonoverlap_ns edge_ns nonoverlap12_ns nonoverlap21_ns phi1d_delay_ns phi2d_delay_ns phic_delay_ns phic_fall_ns lclk_delay_ns idd_ua pd_idd_na pd_phase_high_mv pd_complement_low_mv pd_vddsw_mv
 .endc
 .end

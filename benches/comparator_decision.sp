@@ -2,7 +2,8 @@ comparator decision time, kickback and supply current at 5 mV
 .include ../circuits/comparator.sp
 
 .param period=390.625n
-.param vcmo={vdd/2}
+* v2 sits at vcmo, which the bias block sets to 0.525 vdd
+.param vcmo={0.525*vdd}
 .param vtp=0.28125
 .param vtn=0.25
 .param overdrive=5m

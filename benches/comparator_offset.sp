@@ -2,13 +2,16 @@ comparator offset, eight comparators on one slow ramp
 .include ../circuits/comparator.sp
 
 .param period=390.625n
-.param vcmo={vdd/2}
+* v2 sits at vcmo, which the bias block sets to 0.525 vdd
+.param vcmo={0.525*vdd}
 .param vtap=0.265625
-.param span=64m
+* +-48 mV holds six sigma of the 8 mV budget, in 0.75 mV steps
+.param span=96m
 .param cycles=128
 .param tramp={cycles*period}
 
-vdd vdd 0 {vdd}
+* The supply ramps from 0 V. Some mismatch draws at slow gave no operating point at full supply.
+vdd vdd 0 pwl(0 0 2n {vdd})
 rgate vdd vddsw 5
 vpd pd 0 0
 
@@ -82,7 +85,9 @@ while k < 8
 end
 let mean = mean(offsets)
 let sigma = sqrt(mean((offsets - mean) * (offsets - mean)))
+let rms = sqrt(mean(offsets * offsets))
 echo "offset_mean_mv = $&mean"
 echo "offset_sigma_mv = $&sigma"
+echo "offset_rms_mv = $&rms"
 .endc
 .end

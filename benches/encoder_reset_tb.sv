@@ -4,7 +4,9 @@ module encoder_reset_tb;
     localparam real PERIOD = 390.625;
 
     logic       lclk = 1'b0;
-    logic       pd = 1'b0;
+    logic       lrst = 1'b0;
+    logic       powered = 1'b0;
+    logic       reset;
     logic       dem_en = 1'b1;
     logic [7:0] t = 8'b0001_1111;
     logic [7:0] d;
@@ -16,7 +18,26 @@ module encoder_reset_tb;
     int checks = 0;
     int seed = 20261;
 
-    weldsm_logic dut (.lclk, .pd, .dem_en, .t, .d, .code, .rst_int);
+    // the registers sit on vddsw, so the reset reaches them only while it is up
+    assign reset = lrst & powered;
+
+    weldsm_logic dut (.lclk, .reset, .dem_en, .t, .d, .code, .rst_int);
+
+    // registers come up at random with their supply
+    task automatic supply_up();
+        logic [13:0] state = 14'($urandom);
+        dut.layer3.sign = state[0];
+        dut.layer2_upper.sign = state[1];
+        dut.layer2_lower.sign = state[2];
+        dut.layer1[0].block.sign = state[3];
+        dut.layer1[1].block.sign = state[4];
+        dut.layer1[2].block.sign = state[5];
+        dut.layer1[3].block.sign = state[6];
+        dut.code = state[10:7];
+        dut.release_count = state[12:11];
+        dut.rst_int = state[13];
+        powered = 1'b1;
+    endtask
 
     task automatic count_unknown();
         logic [12:0] outputs = {rst_int, code, d};
@@ -42,19 +63,25 @@ module encoder_reset_tb;
         #(PERIOD / 2);
     endtask
 
-    // pd high with lclk held still, then release and count the periods that rst_int stays high
+    // lrst high with lclk held still and the supply cut, then the supply back at random, lrst released
+    // once the supply is up, and the periods counted that rst_int stays high
     task automatic power_cycle(input logic clock_level, input int periods_before, input int periods_after);
         for (int n = 0; n < periods_before; n++)
             lclk_period($urandom_range(0, 8) == 8 ? 8'hff : (8'hff >> (8 - $urandom_range(0, 7))));
         lclk = clock_level;
-        #37 pd = 1'b1;
+        #37 lrst = 1'b1;
         #100;
-        count_unknown();
-        expect_reset(1'b1, "in power-down");
+        if (powered) begin
+            count_unknown();
+            expect_reset(1'b1, "in power-down");
+        end
+        powered = 1'b0;
         #(PERIOD * 3);
+        supply_up();
+        #10;
         count_unknown();
-        expect_reset(1'b1, "in power-down");
-        pd = 1'b0;
+        expect_reset(1'b1, "as the supply returns");
+        #12 lrst = 1'b0;
         #(PERIOD / 3);
         if (clock_level) begin
             lclk = 1'b0;

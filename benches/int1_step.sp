@@ -35,7 +35,7 @@ bclk clk_s 0 v = time < tstretch ? v(clkp) : 0
 rclk clk_s clk 50
 
 xgate pdc vdd vddsw 0 powergate
-xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk vddsw vdd 0 clockgen
+xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd 0 clockgen
 xbias pd rst ibias1 ibias2 vcmfb vcmo vdd 0 bias
 
 * codes 0, 8, 0 and 8 in the stretched phase, changed in mid phi1
@@ -57,21 +57,26 @@ xint2 v1p v1n v2p v2n v2p v2n sum2p sum2n d d d d d d d d
 xqp v2p vdd cap_cmim w=10.33u l=10.33u
 xqn v2n vdd cap_cmim w=10.33u l=10.33u
 
+.csparam vmid={vdd/2}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(phi2)
+save v(v1p) v(v1n) v(phi2) v(clk)
 tran 0.2n 4.62u 0 0.5n
 let vd = v(v1p) - v(v1n)
-meas tran trise when v(phi2)=0.5 rise=last
+* the half period starts at the last clk fall, and the phases follow it
+meas tran tfall when v(clk)=vmid fall=last
+meas tran trise when v(phi2)=vmid rise=last
 meas tran vstart find vd at=trise
 meas tran vfinal find vd at=4.6u
 let band = 1e-3 * abs(vfinal - vstart)
 let err = abs(vd - vfinal)
 meas tran texit when err=band cross=last
-let settle_ns = (texit - trise) * 1e9
+let settle_ns = (texit - tfall) * 1e9
 let step_mv = (vfinal - vstart) * 1e3
+let step_error_pct = 100 * abs(abs(step_mv) / 125 - 1)
 echo "step_mv = $&step_mv"
+echo "step_error_pct = $&step_error_pct"
 echo "settle_ns = $&settle_ns"
 .endc
 .end

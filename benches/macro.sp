@@ -44,5 +44,5 @@ rmark10 mark10 0 1k
 vmark11 mark11 0 pulse(0 1 22n 1p 1p 1n {tclk/2})
 rmark11 mark11 0 1k
 
-xmodulator inp inn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int lclk vdd 0 modulator
-xlogic pd dem_en lclk t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int logic
+xmodulator inp inn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int lclk lrst vddsw vdd 0 modulator
+xlogic lrst vddsw dem_en lclk t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int logic

@@ -18,9 +18,9 @@ rpd pd_source pd 1k
 .tran 10n {tstop}
 
 .control
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(rst_int) i(vvdd)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst_int) i(vvdd)
 run
 show all : as ad
-wrdata modulator.data v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(rst_int) i(vvdd)
+wrdata modulator.data v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst_int) i(vvdd)
 .endc
 .end

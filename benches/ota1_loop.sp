@@ -40,15 +40,14 @@ rinn inn vcm 1k
 xdut inp inn outp outn fbp fbn sump sumn dhi dhi dhi dhi dlo dlo dlo dlo
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vrefp vrefn vcm vcmo vcmfb ibias1 pd vddsw vdd 0 integ1
 
-* Summing nodes biased at dc only. The input pair's gate current (up to 0.3 nA at fast) would
+* Summing nodes biased at dc only. The input pair's gate current (up to 2 nA at fast) would
 * lift them far through 1 TOhm. In operation the sampling and dac capacitors, reset to vcm every
-* phi1, hold them like 100 kOhm, so 10 MOhm stands in.
+* phi1, hold them like 100 kOhm, so 10 MOhm stands in, and lifts them 19 mV at fast.
 rsump sump vcm 10meg
 rsumn sumn vcm 10meg
 
-* next stage: sampling capacitors of integ2
-xlp outp vcm cap_cmim w=16.33u l=16.33u
-xln outn vcm cap_cmim w=16.33u l=16.33u
+* integ2 samples v1 in phi1 only, so in this phase its input switches are off and v1 carries
+* only their junctions, within the wire load of integ1
 
 * tian probes
 vtp fbp outp dc 0 ac 0
@@ -57,9 +56,9 @@ itp 0 outp dc 0 ac 0
 itn 0 outn dc 0 ac 0
 
 * The cmfb control node holds its charge from cycle to cycle, so an operating point alone leaves it
-* floating. A 10 MOhm path sets it to the sc steady state, vcmfb + (output cm - vcmo), and acts
+* floating. A 10 MOhm path sets it to the sc steady state, vcmr + (output cm - vcmo), and acts
 * only below 100 kHz.
-ectl ctlq 0 vol='v(vcmfb) + 0.5*(v(fbp)+v(fbn)) - v(vcmo)'
+ectl ctlq 0 vol='v(xdut.xota.vcmr) + 0.5*(v(fbp)+v(fbn)) - v(vcmo)'
 rctl ctlq xdut.xota.ctl 10meg
 
 .option method=gear reltol=1e-4

@@ -49,6 +49,9 @@ rsumn sumn vcm 10meg
 * next stage: quantizer front ends, 8 x 20 fF per side, top plates precharged to vdd in phi2
 xlp outp vdd cap_cmim w=10.33u l=10.33u
 xln outn vdd cap_cmim w=10.33u l=10.33u
+* v2 between integ2 and the quantizer, 150 um
+xcw_v2p outp 0 cparasitic c=15f
+xcw_v2n outn 0 cparasitic c=15f
 
 * tian probes
 vtp fbp outp dc 0 ac 0

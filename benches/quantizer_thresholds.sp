@@ -3,7 +3,8 @@ quantizer thresholds from a slow differential ramp of v2
 .include ../circuits/quantizer.sp
 
 .param period=390.625n
-.param vcmo={vdd/2}
+* v2 sits at vcmo, which the bias block sets to 0.525 vdd
+.param vcmo={0.525*vdd}
 .param vstart=-260m
 .param vstop=260m
 .param step=2m

@@ -37,12 +37,15 @@ xcw_ibias2 ibias2 vss cparasitic c=40f $ 400 um to ota2 at 0.1 fF/um
 
 * cmfb reference
 xmc vcmfb vgp vdd vdd sg13_lv_pmos w=6.4u l=1u ng=2 $ 0.8 of xm4, 4 uA
-xdc vcmfb vcmfb vss vss sg13_lv_nmos w=1u l=0.5u $ 4 uA/um at l 0.5, as the ota sinks
+xdc vcmfb vcmfb vss vss sg13_lv_nmos w=1u l=0.5u $ 4 uA/um at l 0.5, as the ota2 sinks
 xcw_vcmfb vcmfb vss cparasitic c=40f $ 400 um to both otas at 0.1 fF/um
 
+* Both vcmo dividers set 0.525 vdd, the centre of the output window of ota1 at slow and fast,
+* where vdd/2 left the nmos side 30 to 40 mV short.
+
 * weak vcmo divider, on whenever pd is low
-xrw_top vw_top vcmo vss rppd w=0.5u l=115u b=0 $ 60 kohm, 10 uA, 30 kohm seen from vcmo
-xrw_bot vcmo vw_bot vss rppd w=0.5u l=115u b=0
+xrw_top vw_top vcmo vss rppd w=0.5u l=109.3u b=0 $ 60 kohm, 10 uA, 30 kohm seen from vcmo
+xrw_bot vcmo vw_bot vss rppd w=0.5u l=120.7u b=0
 xsw_wp vw_top pd vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ 1.3 kohm, near the nmos value
 xsw_wn vw_bot pdb vss vss sg13_lv_nmos w=0.5u l=0.13u $ 1.4 kohm
 
@@ -54,8 +57,8 @@ xst_nb st_mid rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 xst_n stp stn vss vss sg13_lv_nmos w=0.3u l=0.13u
 xst_ph stp_mid pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xst_p stp stn stp_mid vdd sg13_lv_pmos w=0.3u l=0.13u
-xrs_top vs_top vcmo vss rppd w=2u l=15.4u b=0 $ 2 kohm, 4 kohm string, 300 uA
-xrs_bot vcmo vs_bot vss rppd w=2u l=15.4u b=0
+xrs_top vs_top vcmo vss rppd w=2u l=14.63u b=0 $ 2 kohm, 4 kohm string, 300 uA
+xrs_bot vcmo vs_bot vss rppd w=2u l=16.17u b=0
 * a pmos and an nmos in series through the string show no stack effect (10 nA at fast),
 * so each side is a stack of two of its own kind
 xsw_spa vs_mp stn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ stack 240 ohm at tt

@@ -1,4 +1,4 @@
-.subckt clockgen clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk vddsw vdd vss
+.subckt clockgen clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd vss
 
 * pin gate, always on
 * each always-on gate has a series device that is off in power-down, so that no lone short device
@@ -98,6 +98,16 @@ xpc_cl phic pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xlc_p lclk x2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one logic input and its wire
 xlc_n lclk x2d lclk_foot vss sg13_lv_nmos w=0.3u l=0.13u
 xlc_f lclk_foot pdb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* logic reset, always on
+* pdb_late follows vddsw up from about half its level, and vddsw needs 10 to 16 ns after a release to
+* reach 90%, so a second delay from vddsw holds lrst until the supply is near its full level. the path
+* draws nothing in power-down but the stacked pull-down.
+xdly_rst pdb_late ready vddsw vss clockgen_delay rlen=150u $ 7.5 to 16 ns margin over the corners
+xcl_rst ready pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xlr_p lrst ready vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ reset inputs of the logic and their wire
+xlr_na lrst ready lrst_mid vss sg13_lv_nmos w=0.3u l=0.13u
+xlr_nb lrst_mid pdb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 .ends clockgen
 

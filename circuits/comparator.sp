@@ -26,10 +26,10 @@ xtap_n botn phi1d tn vss sg13_lv_nmos w=3u l=0.13u
 * strongarm
 xin_p dip topp tail vss sg13_lv_nmos w=4u l=0.5u $ 2 um2, pair sigma 3.9 mV at the gates
 xin_n din topn tail vss sg13_lv_nmos w=4u l=0.5u
-xln_p sap san dip vss sg13_lv_nmos w=1u l=0.18u $ latch, l 0.18 for matching, 1.7 ns at slow
-xln_n san sap din vss sg13_lv_nmos w=1u l=0.18u
-xlp_p sap san vddsw vddsw sg13_lv_pmos w=1u l=0.13u $ restores the losing side
-xlp_n san sap vddsw vddsw sg13_lv_pmos w=1u l=0.13u
+xln_p sap san dip vss sg13_lv_nmos w=2u l=0.36u $ latch, 0.72 um2: the latch set the offset at 0.18 um2
+xln_n san sap din vss sg13_lv_nmos w=2u l=0.36u
+xlp_p sap san vddsw vddsw sg13_lv_pmos w=2u l=0.26u $ restores the losing side, 0.52 um2 for matching
+xlp_n san sap vddsw vddsw sg13_lv_pmos w=2u l=0.26u
 xrs_sp sap phic vddsw vddsw sg13_lv_pmos w=0.5u l=0.13u $ reset within the 5 ns non-overlap
 xrs_sn san phic vddsw vddsw sg13_lv_pmos w=0.5u l=0.13u
 xrs_dp dip phic vddsw vddsw sg13_lv_pmos w=0.5u l=0.13u

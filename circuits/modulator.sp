@@ -1,8 +1,8 @@
-.subckt modulator inp inn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int lclk vdd vss
+.subckt modulator inp inn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int lclk lrst vddsw vdd vss
 
 * supply and clocks
 xpowergate pd vdd vddsw vss powergate
-xclockgen clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk vddsw vdd vss clockgen
+xclockgen clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd vss clockgen
 xbias pd rst_int ibias1 ibias2 vcmfb vcmo vdd vss bias
 
 * loop: integ1 and integ2 outputs joined to their cint plates
@@ -36,8 +36,9 @@ xcw_d4 d4 vss cparasitic c=30f
 xcw_d5 d5 vss cparasitic c=30f
 xcw_d6 d6 vss cparasitic c=30f
 xcw_d7 d7 vss cparasitic c=30f
-* reset 300 um, bias lines 100 to 200 um
+* resets 300 um, bias lines 100 to 200 um
 xcw_rst rst_int vss cparasitic c=30f
+xcw_lrst lrst vss cparasitic c=30f
 xcw_vcmo vcmo vss cparasitic c=20f
 xcw_vcmfb vcmfb vss cparasitic c=20f
 xcw_ibias1 ibias1 vss cparasitic c=10f

@@ -125,7 +125,88 @@ Loop benches and the summing-node bias
    summing-node capacitance lies near 1 kHz, four decades under the loop's unity gain, and the DC
    gain is read directly as the output over the input of the OTA. The CMFB control node is
    reached as xdut.xota.ctl and set through 10 MOhm to its switched-capacitor steady state, so
-   the drawn integ1 must keep that net name.
+   the drawn integ1 must keep the net names xota.ctl and xota.vcmr.
+
+Output window of OTA1
+   At the slow corner the folding nodes sat at 0.369 V, so the NMOS output cascodes had 0.168 V of VDS against
+   0.111 V of VDSAT, and an output left saturation 57 mV under its quiescent 0.538 V, inside the 0.14 V that v1
+   swings a side at full scale. At fast the bias runs OTA1 at 1.56 times its typical current, and the stack under
+   an output needed 0.59 V of the 0.52 V available. The gain with the outputs held 0.14 V a side either way was
+   54.9 dB at slow and 52.0 dB at fast. Every device of the output stack now runs at a quarter to a half of its
+   former current density (sinks 355.5/4 um, sink cascodes 288/1 um, NMOS cascodes 96/2 um, PMOS cascodes
+   96/1 um, top sources 57.6/2 um from a 28.8/2 um reference), the cascode gate diodes leave 24 to 38 mV of margin
+   at slow, and VCMO moved to 0.525 VDD. The gain over the swing is 70.3 dB (tt), 75.2 dB (slow) and 63.6 dB
+   (fast), within 0.7 dB of the quiescent gain. All OTA figures here are signoff sim runs of the schematic.
+
+Folding-node bias that did not track
+   The NMOS cascode gates came from a copy of the input pair on the input common mode, which held the folding
+   nodes near 0.37 to 0.39 V at every corner, while the stack under them needs 0.25 V at slow and 0.39 V at fast.
+   The gate now comes from a narrow diode of the cascode's own length standing on the replica sink node (xb2d), so
+   the sink cascode keeps 0.12 V (slow), 0.17 V (tt) and 0.18 V (fast). A 0.5 um diode gave 0.35 V at fast and a
+   2 um one 0.10 V at slow, and 1.6 um was kept.
+
+VCMO
+   With the densities lowered, the window of OTA1 was still 30 to 40 mV short on the NMOS side at slow and fast,
+   with that much to spare on the PMOS side. Both VCMO dividers now set 0.525 VDD (0.567, 0.630 and 0.695 V at
+   slow, tt and fast). OTA2's integrating-phase gain moved by under 0.2 dB. The quantizer front ends sit 30 mV
+   lower at tt, and the quantizer and comparator benches drive v2 at the same common mode.
+
+Holding-phase stability of OTA1
+   With phi1 held, the summing nodes leave Cs1 and DAC1, so the feedback factor rises, and integ2's sampling
+   capacitors load v1 instead. The former OTA1 had 48 deg of phase margin and 50 deg of common-mode margin at fast
+   (ota1_hold). The non-dominant pole at the folding node was set by the 128 um2 gate of the L = 4 um NMOS
+   cascodes. With 96/2 um cascodes the holding-phase margins are 61 to 68 deg and 77 to 83 deg over the corners,
+   with no added compensation. ota1_loop no longer carries integ2's 400 fF, which is on v1 in phi1 only.
+
+Gain over the swing, measured
+   A servo that integrated the output error on 1 F and drove the summing-node bias latched in its operating point,
+   with both outputs at VDD. An operating point at the offset found by a DC sweep gave 5 uV of output instead of
+   280 mV at slow, because summing nodes biased through 10 MOhm settle only to some 10 uV, which is the whole
+   holding offset at 77 dB. ota1_swing therefore drives the summing nodes directly, finds the offset with a coarse
+   and a fine DC sweep, reads the small-signal gain at 10 Hz there, and prints no gain if a held output misses
+   280 mV by more than 2 mV. At the quiescent point it agrees with ota1_loop within 0.1 dB at tt and slow and reads
+   1.1 dB lower at fast, where the pair's gate current lifts the summing nodes of ota1_loop by 19 mV.
+
+CMFB trim noise
+   The trim devices (L = 0.5 um, to mirror the vcmfb diode in bias) made 55% of OTA1's 18.4 uV rms from 1 Hz to
+   20 kHz. They are now 12/2 um with 1 um fingers and mirror a local 6/2 um diode (vcmr), which the
+   switched-capacitor CMFB samples in place of vcmfb. The trim still carries 10 uA, a sixth of the sink current,
+   and holds the output common mode within 3, 5 and 7 mV of VCMO at tt, slow and fast. The sinks went from 360 to
+   355.5 um because the fixed share left the common mode 17 mV low at fast.
+
+Input pair width against noise
+   With the new trim the estimate was 11.7 uV, half of it from the input pair. A pair four times the area at
+   L = 4 um gave 9.3 uV but cut the loop unity gain at fast from 15 to 8.6 MHz. At L = 2 um, widths of 192, 288
+   and 384 um gave 8.5, 7.2 and 6.5 uV, but the pair's gate loads the summing node (2.5 pF a side at 192 um,
+   4.4 pF at 384 um), so the noise reaches the modulator input multiplied by (Cs1 + DAC1 + Cin + Cp)/Cs1 = 3.6
+   rather than 2.8, and 192 um was kept. The estimate is 8.5 uV rms (ota1_noise, tt), about 31 uV at the
+   modulator input against 52 uV before and 14 uV in the noise budget, which left out the pair's capacitance. The
+   pair makes 42% of the noise, the top sources 24%, the trim 14% and the sinks 12%. Four times the area of the top
+   sources would take 13 of the 72 uV2, but their reference, tail and mirrors would follow at the same length,
+   with four times the gate area (3,500 um2) on ibias and a slower wake-up.
+
+Folding-node pole of OTA2 in the holding phase
+   In phi1 the feedback factor of OTA2 rises from about 0.25 to 0.6 and v2 carries only the quantizer's off
+   tracking switches and its wiring, so the loop unity gain moves from 7 to 12 MHz up to 38 to 54 MHz. The NMOS
+   output cascodes (16/4 um) put 240 fF on each folding node, a pole near 40 MHz at fast, and the holding-phase
+   margins were 44, 49 and 40 deg (tt, slow, fast) with 33 deg of common-mode margin (ota2_hold). Cascodes of
+   8/2 um gave 68 and 49 deg at fast. Cascodes of 16/1 um put 36 fF on the folding node and give 77 to 81 deg and
+   66 to 67 deg, with no added capacitance, and the integrating-phase margins rose to 89 to 92 deg and 80 to
+   83 deg.
+
+OTA2 output window
+   With the outputs held 0.14 V either side, the low-side NMOS cascode left saturation at every corner and the gain
+   fell from 61.8 to 50.0 dB (tt), 64.2 to 50.1 dB (slow) and 58.5 to 48.1 dB (fast). The folding-node bias lost
+   its 24 kOhm offset resistor and its replica pair became 6 um wide (folding nodes at 0.33 to 0.34 V), the sink
+   cascodes are 36/1 um with a 0.4 um diode, and the PMOS mirror runs at half its former density with 24 um
+   cascodes and a 0.5 um diode. A 12 um replica put the sink cascodes in triode at fast (54.7 dB), and a
+   0.3/1.2 um PMOS cascode diode lowered vbpc instead of raising it (49.0 dB at fast), so neither was kept. The
+   gain at 0.14 V a side is 60.7, 63.7 and 55.8 dB against 61.3, 64.2 and 57.1 dB quiescent.
+
+Settling of integ2
+   A full-scale DAC step of 0.5 V at v2 settles to 0.1% in 128, 185 and 100 ns after the CLK fall (int2_step, tt,
+   slow, fast). With the former OTA2 it took 204 ns at slow, past the half period, because the low folding-node
+   pole also slowed the integrating phase.
 
 Quantizer
 ---------
@@ -157,6 +238,51 @@ Tracking switches in power-down
    OTA2 holds v2 up while VDDSW is 0 V in power-down, which would forward-bias the drain junction
    of a tracking PMOS whose well is on VDDSW. Those wells are on VDD.
 
+Latch devices set the comparator offset
+   The first fixed-seed mismatch run of the eight comparators with their front ends gave an rms offset of
+   9.1 mV (mean of 5 samples at tt, against the 8 mV budget), although the input pair alone should give 3.9 mV.
+   The latch devices were 1 x 0.18 um NMOS and 1 x 0.13 um PMOS, and their mismatch reaches the input divided only
+   by the pair's gain over the short integration. With the latch at 2 x 0.36 um NMOS and 2 x 0.26 um PMOS the rms
+   offset is 5.3 mV, and doubling the input pair as well gave 5.8 mV on the same seeds, so the pair was kept. The
+   decision after a 5 mV step takes 1.9 ns at slow (1.4 ns tt, 1.2 ns fast). All are signoff sim runs of
+   comparator_offset (5 samples) and comparator_decision, schematic.
+
+Logic
+-----
+
+Logic reset before its supply
+   The logic was reset by PD, and its registers sit on VDDSW, which returns only after PD falls, so the reset
+   ended before the supply was up and the registers started at random. clockgen now makes lrst on VDD. It is high
+   in power-down and falls after a second rppd and cap_cmim delay that runs from VDDSW behind pdb_late, because
+   pdb_late alone follows VDDSW up from about half its level. With rlen = 62 um clockgen_phases gave supply margins
+   of 2.8 ns (tt), 7.3 ns (slow) and 1.4 ns (fast), and with 150 um it gives 10.2, 16.0 and 7.5 ns. In the whole
+   circuit the margins are 9.9, 15.4 and 7.3 ns, and the first lclk rise comes 753 to 764 ns after lrst falls
+   (signoff sim of wakeup at each corner, schematic). The pull-down is a stack that is off in power-down, and the
+   path adds 0.3 nA at fast.
+
+The logic model's supply
+   The d_cosim wrapper scrambles every register from its seeded sequence whenever VDDSW crosses 90% of VDD. The
+   reset reaches the registers only while the supply is good, and the outputs are 0 V while it is not, so a release
+   of lrst before the supply returns leaves the registers random. The Icarus reset bench shows 11 sequence errors
+   in that order and none in the designed one. Holding the logic's outputs at 0 V in power-down, as on silicon,
+   moved the powerdown current at fast from 110.2 to 114.0 nA, because the former model held rst_int at VDD.
+
+Encoder outputs lost in d_cosim
+   At slow with 0.8 FS DC the code sat at 6 with t = 11111111. d_cosim queues every input change up to the
+   accepted time point and replays them in one call of the model. A change whose output falls within the delay of
+   that point is written straight to the outputs, and each such write sets the changed flag of the outputs that it
+   moves and clears it on the others, so a second queued change cancels the first one's events, which are never
+   sent again. Any delay therefore loses events from edges closer than about the delay: the encoder_events deck
+   lost 85 of 398 clocks with delay = 1 ns and 20 with 10 ps. The model now exports registered state only, which
+   changes on lclk, lrst and VDDSW edges alone, and the swappers are netlisted in benches/logic.sp as d_lut
+   multiplexers of 0.3 ns a level with equal rise and fall, which keep every event. encoder_events counts no
+   mismatched clock at any corner, also with a 20 ps edge spread in which 116 clocks hold edge pairs under 1 ps
+   apart. The swapper equations now stand in both the RTL and logic.sp, and matched at 235 points in one check.
+
+Wake-up time one sample early
+   ready_us was the last sample outside the band. It is now the first sample in band after the last exit
+   (decimation.settled_from), and a record that ends outside the band fails the bench.
+
 Whole circuit in ngspice
 ------------------------
 
@@ -169,6 +295,68 @@ Transient stalls at the comparator edges
    flip is numerical. The whole-circuit benches now carry breakpoint sources, connected to nothing,
    every nanosecond for 24 ns after each clock edge, so that no step carries a latch across an edge.
    With them the runs complete at reltol 1e-3 with KLU.
+
+Charge tolerance and the regenerating latch
+   ngspice limits each time step by the truncation error of every charge, against the larger of reltol times the
+   charge and chgtol, whose default is 1e-14 C. The StrongARM's internal nodes hold about 2 fC, so chgtol sets
+   their tolerance and the step is not limited while a latch regenerates with a time constant of about 20 ps. A
+   run of the quantizer with clockgen and powergate, without markers, took 10 ns steps through a slow first
+   decision and 130 ps steps through later ones, and stopped with a time step too small at 0.88 to 3.5 us with
+   every other setting tried: trtol 1, trap, reltol 1e-4, a maximum step of 1 or 2 ns, the sparse solver in place
+   of KLU, itl4 100, maxord 1, rshunt, gmin 1e-10 and 1 nF on VDD. With chgtol = 1e-16 (or 1e-17, 1e-18) it ran
+   its 8 us (12,803 time points with 1e-16). With an ideal VDDSW it ran to 7.6 us, so the header and the
+   decoupling make the collapse more likely but are not its cause. The int1_offset bench, which has no
+   comparator, stopped at 1.57 us with a 2 mV input and ran with chgtol = 1e-16, which it now carries. All of
+   these are signoff sim runs at tt of the schematic.
+
+XSPICE tightens the whole circuit's step control
+   With any XSPICE device in a circuit ngspice sets trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
+   devices" in the log), unless the control variable xtrtol is set. The logic's bridges and d_cosim therefore
+   tighten the truncation error of every analog node in the whole-circuit runs by a factor of 7.
+
+Time points of the whole-circuit run
+   Each lever was measured on 80 clocks of the -6 dBFS sine at tt, and the stronger ones on the DC inputs, in
+   signoff sim runs of copies of commit e554fb2 (schematic). Only the pulse markers held every case, so they
+   stay. The marker-free runs stopped with "cause unrecorded", which ngspice prints when the step is cut by the
+   truncation error rather than by a failed Newton iteration, at a clock rise or a decision.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 20 25
+
+      * - Lever
+        - Points a clock
+        - CPU
+        - Outcome
+      * - pulse markers, default options (.ci/run of commit 4db7b82, 200 clocks)
+        - 1,250
+        - 4,172 s
+        - holds the sine at every corner
+      * - pulse markers, +0.9 FS at slow and -0.9 FS at fast, 72 clocks
+        - 1,219 and 1,224
+        - 1,594 and 1,587 s
+        - hold, decimated means 0.9002 and -0.8991 FS
+      * - no markers, chgtol 1e-16
+        - 1,513
+        - stopped
+        - time step too small at 9.38 us (24 clocks)
+      * - no markers, chgtol 1e-15
+        - 1,026
+        - 1,843 s
+        - holds the sine (tracking error 0.053% FS) but stopped at 6.66 us with +0.9 FS at slow
+      * - no markers, chgtol 1e-16, xtrtol 7
+        - 737
+        - stopped
+        - time step too small at 8.40 us
+      * - no markers, chgtol 1e-15, xtrtol 7
+        - no figure
+        - stopped
+        - time step too small at 2.36 us
+
+   Of the 1,026 points a clock without markers, 540 fall in the 20 ns after the clock rise and 410 in the 16 ns
+   after its fall, where the phases switch and the comparators decide, and only about 70 in the rest of the
+   period. The cost is therefore the edges themselves, at about 20 ms a point for the 996 MOS devices, and no
+   solver option tried halves it.
 
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate

@@ -3,7 +3,7 @@ module weldsm_switching_block #(
     parameter int WIDTH = 2
 ) (
     input  logic                 lclk,
-    input  logic                 pd,
+    input  logic                 reset,
     input  logic                 dem_en,
     input  logic [WIDTH-1:0]     x,
     output logic [WIDTH/2-1:0]   upper,
@@ -22,8 +22,8 @@ module weldsm_switching_block #(
 
     assign odd = ^x;
 
-    always_ff @(posedge lclk or posedge pd) begin
-        if (pd)
+    always_ff @(posedge lclk or posedge reset) begin
+        if (reset)
             sign <= 1'b0;
         else if (dem_en && odd)
             sign <= ~sign;
@@ -33,7 +33,7 @@ endmodule
 
 module weldsm_logic (
     input  logic       lclk,
-    input  logic       pd,
+    input  logic       reset,
     input  logic       dem_en,
     input  logic [7:0] t,
     output logic [7:0] d,
@@ -46,29 +46,29 @@ module weldsm_logic (
 
     // encoder tree: 8 -> 2 x 4 -> 4 x 2 -> 8 x 1
     weldsm_switching_block #(.WIDTH(8)) layer3 (
-        .lclk, .pd, .dem_en, .x(t), .upper(half_upper), .lower(half_lower));
+        .lclk, .reset, .dem_en, .x(t), .upper(half_upper), .lower(half_lower));
 
     weldsm_switching_block #(.WIDTH(4)) layer2_upper (
-        .lclk, .pd, .dem_en, .x(half_upper), .upper(quarter[0]), .lower(quarter[1]));
+        .lclk, .reset, .dem_en, .x(half_upper), .upper(quarter[0]), .lower(quarter[1]));
     weldsm_switching_block #(.WIDTH(4)) layer2_lower (
-        .lclk, .pd, .dem_en, .x(half_lower), .upper(quarter[2]), .lower(quarter[3]));
+        .lclk, .reset, .dem_en, .x(half_lower), .upper(quarter[2]), .lower(quarter[3]));
 
     for (genvar k = 0; k < 4; k++) begin : layer1
         weldsm_switching_block #(.WIDTH(2)) block (
-            .lclk, .pd, .dem_en, .x(quarter[k]), .upper(d[2 * k]), .lower(d[2 * k + 1]));
+            .lclk, .reset, .dem_en, .x(quarter[k]), .upper(d[2 * k]), .lower(d[2 * k + 1]));
     end
 
     // output code: number of thresholds exceeded
-    always_ff @(posedge lclk or posedge pd) begin
-        if (pd)
+    always_ff @(posedge lclk or posedge reset) begin
+        if (reset)
             code <= 4'd0;
         else
             code <= 4'(t[0]) + 4'(t[1]) + 4'(t[2]) + 4'(t[3]) + 4'(t[4]) + 4'(t[5]) + 4'(t[6]) + 4'(t[7]);
     end
 
     // wake-up: rst_int falls at the third lclk rise after release
-    always_ff @(posedge lclk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge lclk or posedge reset) begin
+        if (reset) begin
             release_count <= 2'd0;
             rst_int <= 1'b1;
         end else if (rst_int) begin

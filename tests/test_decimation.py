@@ -73,16 +73,31 @@ def test_falling_edge_missing_fails():
 
 
 @pytest.mark.parametrize("values, expected", [
-    ([0.0, 0.5, 0.9, 1.02, 1.0, 1.0], 2.0),
-    ([2.0, 1.0, 1.05, 1.0, 0.98, 1.0], 2.0),
+    ([0.0, 0.5, 0.9, 1.02, 1.0, 1.0], 3.0),
+    ([2.0, 1.0, 1.05, 1.0, 0.98, 1.0], 3.0),
     ([1.0, 1.0, 1.0, 1.0, 1.0, 1.0], 0.0),
+    ([0.0, 1.0, 1.0, 1.0, 1.0, 1.0], 1.0),
 ])
-def test_last_exit(values, expected):
-    assert decimation.last_exit(np.arange(6.0), np.array(values), 1.0, 0.03) == expected
+def test_settled_from_is_the_first_sample_after_the_last_exit(values, expected):
+    assert decimation.settled_from(np.arange(6.0), np.array(values), 1.0, 0.03) == expected
 
 
-def test_last_exit_bad_input_fails():
+def test_settled_from_keeps_the_band_edge_inside():
+    assert decimation.settled_from(np.arange(4.0), np.array([1.5, 1.25, 0.75, 1.0]), 1.0, 0.25) == 1.0
+
+
+def test_record_that_ends_outside_the_band_fails():
     with pytest.raises(ValueError):
-        decimation.last_exit(np.arange(3.0), np.zeros(2), 0.0, 0.1)
+        decimation.settled_from(np.arange(4.0), np.array([1.0, 1.0, 1.0, 1.1]), 1.0, 0.03)
+
+
+@pytest.mark.parametrize("times, values, band", [
+    (np.arange(3.0), np.zeros(2), 0.1),
+    (np.arange(3.0), np.zeros(3), 0.0),
+    (np.array([]), np.array([]), 0.1),
+    (np.arange(3.0), np.array([0.0, np.nan, 0.0]), 0.1),
+    (np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.1),
+])
+def test_settled_from_bad_input_fails(times, values, band):
     with pytest.raises(ValueError):
-        decimation.last_exit(np.arange(3.0), np.zeros(3), 0.0, 0.0)
+        decimation.settled_from(times, values, 0.0, band)

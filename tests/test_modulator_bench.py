@@ -8,16 +8,18 @@ VDD = 1.2
 PARAMETERS = {"tclk": PERIOD, "tstop": 200 * PERIOD, "fin": 12.8e3, "amplitude": 0.125297}
 
 
-def record(levels_of_cycle, release_cycle=5, current=-100e-6, rst_edge=5e-9):
-    """Columns as the bench writes them: bits hold level n in the second half of each cycle."""
+def record(levels_of_cycle, release_cycle=5, current=-100e-6, rst_edge=5e-9, lost_units=lambda k: 0):
+    """Columns as the bench writes them: d and t hold level n in the second half of each cycle, d less the lost units."""
     times = np.arange(0, 200 * PERIOD + 1e-12, PERIOD / 8)
     release = release_cycle * PERIOD + rst_edge
     times = np.unique(np.concatenate([times, [release - 1e-10, release + 1e-10]]))
     cycle = np.floor(times / PERIOD).astype(int)
     columns = {"time": times, "rst_int": np.where(times < release, VDD, 0.0), "idd": np.full(len(times), current)}
     levels = np.array([levels_of_cycle(k - release_cycle) for k in cycle])
+    lost = np.array([lost_units(k - release_cycle) for k in cycle])
     for bit in range(8):
-        columns[f"d{bit}"] = np.where(levels > bit, VDD, 0.0)
+        columns[f"d{bit}"] = np.where(levels - lost > bit, VDD, 0.0)
+        columns[f"t{bit}"] = np.where(levels > bit, VDD, 0.0)
     return columns
 
 
@@ -44,6 +46,55 @@ def test_constant_level_gives_its_full_scale_share_and_the_current():
     assert figures["idd_ua"] == pytest.approx(100.0)
     assert figures["release_us"] == pytest.approx((5 * PERIOD + 5e-9) * 1e6, abs=1e-3)
     assert set(output) == {0.5}
+
+
+def test_clocks_with_lost_units_are_counted():
+    figures, _, _ = modulator_bench.measure(record(lambda k: 6), PARAMETERS, VDD)
+    assert figures["conservation_misses"] == 0
+    lossy = record(lambda k: 8, lost_units=lambda k: 2 if k % 10 == 3 else 0)
+    figures, _, _ = modulator_bench.measure(lossy, PARAMETERS, VDD)
+    cycles = 200 - 5
+    assert figures["conservation_misses"] == len([k for k in range(cycles) if k % 10 == 3])
+
+
+def dc_levels(level):
+    """Levels of a first-order loop converting a dc input of level full scale."""
+    state, levels = 0.0, {}
+    for k in range(-10, 200):
+        code = int(np.clip(np.round(4 + 4 * (level + state)), 0, 8))
+        state += level - (code - 4) / 4
+        levels[k] = code
+    return lambda k: levels.get(k, 4)
+
+
+@pytest.mark.parametrize("level", [0.9, -0.9, 0.3])
+def test_dc_mean_follows_the_input_and_a_swapped_sign_does_not(level):
+    parameters = dict(PARAMETERS, level=level)
+    figures, output = modulator_bench.measure_dc(record(dc_levels(level)), parameters, VDD)
+    assert len(output) == modulator_bench.DC_CLOCKS
+    assert figures["dc_mean_fs"] == pytest.approx(level, abs=0.01)
+    assert figures["dc_error_pct"] < 1.0
+    swapped, _ = modulator_bench.measure_dc(record(dc_levels(-level)), parameters, VDD)
+    assert swapped["dc_error_pct"] == pytest.approx(200 * abs(level), abs=1.0)
+
+
+def test_dc_error_of_a_stuck_code():
+    figures, _ = modulator_bench.measure_dc(record(lambda k: 6), dict(PARAMETERS, level=0.9), VDD)
+    assert figures["dc_mean_fs"] == pytest.approx(0.5)
+    assert figures["dc_error_pct"] == pytest.approx(40.0)
+
+
+def test_dc_record_too_short_fails():
+    parameters = dict(PARAMETERS, level=0.9, tstop=60 * PERIOD)
+    with pytest.raises(ValueError):
+        modulator_bench.measure_dc(record(dc_levels(0.9)), parameters, VDD)
+
+
+def test_dc_level_is_set_once():
+    deck = "* dc\n.param tclk=1n level=0 vcmin=0.25\nvinp a 0 {vcmin+level*0.25}\n"
+    assert ".param tclk=1n level=-0.9 vcmin=0.25" in modulator_bench.with_level(deck, -0.9)
+    with pytest.raises(ValueError):
+        modulator_bench.with_level("* dc\nvinp a 0 0.3\n", 0.9)
 
 
 def test_shaped_output_tracks_and_a_swapped_sign_does_not():

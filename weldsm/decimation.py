@@ -43,12 +43,20 @@ def falling_edge(times, values, threshold):
     return float(times[i] + (threshold - values[i]) * (times[i + 1] - times[i]) / (values[i + 1] - values[i]))
 
 
-def last_exit(times, values, final, band):
-    """Time of the last sample outside final ± band, or the first time where the record never leaves it."""
+def settled_from(times, values, final, band):
+    """Time of the first sample from which the record stays within final ± band."""
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
-    if len(times) != len(values) or not len(times):
-        raise ValueError("last_exit needs equal, non-empty records of times and values")
-    if band <= 0:
+    if times.ndim != 1 or times.shape != values.shape or not len(times):
+        raise ValueError("settled_from needs equal, non-empty records of times and values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("settled_from was given a missing or non-finite sample")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("settled_from needs times that increase")
+    if not band > 0:
         raise ValueError(f"band must be positive, not {band:g}")
     outside = np.flatnonzero(np.abs(values - final) > band)
-    return float(times[outside[-1]]) if len(outside) else float(times[0])
+    if not len(outside):
+        return float(times[0])
+    if outside[-1] == len(times) - 1:
+        raise ValueError(f"the record ends outside {final:g} ± {band:g}")
+    return float(times[outside[-1] + 1])

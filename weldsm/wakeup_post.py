@@ -1,4 +1,5 @@
-"""Wake-up figures from the wakeup bench's record: ready time, settled bias, fast-start share and output common modes."""
+"""Wake-up figures from the wakeup bench's record: ready time, settled bias, fast-start share, output common modes
+and the logic reset's margins."""
 
 import os
 from pathlib import Path
@@ -9,17 +10,41 @@ from weldsm import decimation, spice_data
 from weldsm.kit import ROOT
 
 DECK = ROOT / "benches" / "wakeup.sp"
-VECTORS = ["v1p", "v1n", "v2p", "v2n", "vcmo", "ibias1", "ibias2", "faststart"]
+VECTORS = ["v1p", "v1n", "v2p", "v2n", "vcmo", "ibias1", "ibias2", "faststart", "vddsw", "lrst", "lclk"]
 CM_BAND = 0.020
 BIAS_BAND = 0.05
 SETTLED_WINDOW = 2e-6
 GUARD = 2e-9
+SUPPLY_GOOD = 0.9
 
 
 def phase_ends(period, start, stop):
     """Instants just before each clock edge, where the next stage takes the integrator outputs."""
     edges = np.arange(np.ceil(start / (period / 2)), np.floor(stop / (period / 2)) + 1) * period / 2
     return edges[(edges - GUARD > start) & (edges <= stop)] - GUARD
+
+
+def crossing(times, values, level, after, rising):
+    """Time of the first crossing of level in the given direction after the instant after, interpolated."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    above = values > level
+    edges = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    found = np.flatnonzero(edges & (times[1:] > after))
+    if not len(found):
+        raise ValueError(f"the record never {'rises' if rising else 'falls'} through {level:g} after {after:g} s")
+    i = found[0]
+    return float(times[i] + (level - values[i]) * (times[i + 1] - times[i]) / (values[i + 1] - values[i]))
+
+
+def reset_margins(columns, release, vdd):
+    """Supply up (vddsw at 90% of vdd) to the fall of lrst, and that fall to the first lclk rise, in s."""
+    times = columns["time"]
+    if np.interp(release, times, columns["lrst"]) < vdd / 2:
+        raise ValueError("lrst is low when power-down is released")
+    supply_up = crossing(times, columns["vddsw"], SUPPLY_GOOD * vdd, release, rising=True)
+    reset_end = crossing(times, columns["lrst"], vdd / 2, release, rising=False)
+    first_clock = crossing(times, columns["lclk"], vdd / 2, release, rising=True)
+    return reset_end - supply_up, first_clock - reset_end
 
 
 def settled(times, values, stop):
@@ -29,7 +54,7 @@ def settled(times, values, stop):
     return float(np.mean(values[window]))
 
 
-def measure(columns, parameters):
+def measure(columns, parameters, vdd):
     period, stop = parameters["tclk"], parameters["tstop"]
     release = parameters["trelease"] + parameters["tedge"] / 2
     times = phase_ends(period, release, columns["time"][-1])
@@ -47,21 +72,24 @@ def measure(columns, parameters):
         finals[name] = settled(times, values, stop)
         if band(finals[name]) <= 0:
             raise ValueError(f"{name} settles at {finals[name]:g}, so it has no band")
-        ready[name] = decimation.last_exit(times, values, finals[name], band(finals[name])) - release
+        ready[name] = decimation.settled_from(times, values, finals[name], band(finals[name])) - release
     vcmo = settled(times, sample["vcmo"], stop)
     faststart = settled(times, np.abs(sample["faststart"]), stop)
+    supply_margin, clock_margin = reset_margins(columns, release, vdd)
     return {
         "ready_us": max(ready.values()) * 1e6,
         "bias_ua": finals["ibias1"] * 1e6,
         "faststart_pct": 100 * faststart / finals["ibias1"],
         "cm_offset_mv": 1e3 * max(abs(finals["cm1"] - vcmo), abs(finals["cm2"] - vcmo)),
+        "supply_margin_ns": supply_margin * 1e9,
+        "clock_margin_ns": clock_margin * 1e9,
     }, ready
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     columns = spice_data.table(folder / "wakeup.data", VECTORS)
-    figures, ready = measure(columns, spice_data.parameters(DECK.read_text()))
+    figures, ready = measure(columns, spice_data.parameters(DECK.read_text()), float(os.environ["SIGNOFF_VDD"]))
     for name, value in ready.items():
         print(f"ready_{name}_us = {value * 1e6:.6g}")
     for name, value in figures.items():

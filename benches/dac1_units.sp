@@ -1,0 +1,107 @@
+* dac1 units and cs1 of the first integrator, each from the charge that it takes
+.include ../circuits/integ1.sp
+.include ../circuits/ota1.sp
+.include ../circuits/dac8.sp
+.include ../circuits/bias.sp
+
+vvdd vdd 0 {vdd}
+vddsw vddsw 0 {vdd}
+vvrefp vrefp 0 0.5 ac 0
+vvrefn vrefn 0 0
+vvcm vcm_s 0 0.25
+vmcm vcm_s vcm 0
+
+* bias block, vcmo divider in its weak state; the other ota's reference diode on ibias2
+xbias pd rst ibias1 ibias2 vcmfb vcmo vdd 0 bias
+xibias2d ibias2 ibias2 vdd vdd sg13_lv_pmos w=3.6u l=1u
+
+* phases and code, altered between analyses
+vphi1 phi1 0 0
+vphi1b phi1b 0 {vdd}
+vphi1d phi1d 0 0
+vphi1db phi1db 0 {vdd}
+vphi2 phi2 0 {vdd}
+vphi2b phi2b 0 0
+vphi2d phi2d 0 {vdd}
+vphi2db phi2db 0 0
+vrst rst 0 0
+vpd pd 0 0
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 0
+vd7 d7 0 0
+
+* inputs, summing nodes and outputs held, the summing nodes through ammeters
+vinp inp 0 0.25 ac 0
+vinn inn 0 0.25 ac 0
+vsum sum_s 0 0.25
+vmsp sum_s sump 0
+vmsn sum_s sumn 0
+vout out_s 0 0.55
+vmfp out_s fb 0
+xdut inp inn fb fb fb fb sump sumn d0 d1 d2 d3 d4 d5 d6 d7
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vrefp vrefn vcm vcmo vcmfb ibias1 pd vddsw vdd 0 integ1
+
+.csparam vddc={vdd}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* integrating phase: all units with their n plates on vrefp (ac1), then each unit with its p plate
+* alone on vrefp (ac2 to ac9)
+alter vvrefp ac = 1
+ac lin 1 1meg 1meg
+foreach k 0 1 2 3 4 5 6 7
+  alter vd$k dc = $&vddc
+  ac lin 1 1meg 1meg
+  alter vd$k dc = 0
+end
+alter vvrefp ac = 0
+
+* sampling phase: cs1 from each input to vcm (ac10 and ac11)
+alter vphi2 dc = 0
+alter vphi2b dc = $&vddc
+alter vphi2d dc = 0
+alter vphi2db dc = $&vddc
+alter vphi1 dc = $&vddc
+alter vphi1b dc = 0
+alter vphi1d dc = $&vddc
+alter vphi1db dc = 0
+alter vinp ac = 1
+ac lin 1 1meg 1meg
+alter vinp ac = 0
+alter vinn ac = 1
+ac lin 1 1meg 1meg
+
+let w = 2 * pi * 1e6
+let units = vector(16)
+let total_n = -imag(ac1.vmsn#branch) / w
+let k = 0
+foreach plot ac2 ac3 ac4 ac5 ac6 ac7 ac8 ac9
+  let units[k] = -imag({$plot}.vmsp#branch) / w
+  let units[k + 8] = total_n + imag({$plot}.vmsn#branch) / w
+  let unit_ff = 1e15 * units[k]
+  echo "unit_ff = $&unit_ff"
+  let unit_ff = 1e15 * units[k + 8]
+  echo "unit_ff = $&unit_ff"
+  let k = k + 1
+end
+let cs1p = -imag(ac10.vmcm#branch) / w
+let cs1n = -imag(ac11.vmcm#branch) / w
+let unit_mean = mean(units)
+let unit_sigma_pct = 100 * sqrt(mean((units - unit_mean) * (units - unit_mean))) / unit_mean
+let unit_mean_ff = 1e15 * unit_mean
+let cs1p_ff = 1e15 * cs1p
+let cs1n_ff = 1e15 * cs1n
+let cs1_mismatch_pct = 200 * (cs1p - cs1n) / (cs1p + cs1n)
+echo "unit_mean_ff = $&unit_mean_ff"
+echo "unit_sigma_pct = $&unit_sigma_pct"
+echo "cs1p_ff = $&cs1p_ff"
+echo "cs1n_ff = $&cs1n_ff"
+echo "cs1_mismatch_pct = $&cs1_mismatch_pct"
+.endc
+.end

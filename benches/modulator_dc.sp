@@ -1,0 +1,25 @@
+* weldsm converting a dc input for 64 clocks after release
+.include macro.sp
+
+.param tclk=390.625n tedge=1n trelease=0.52u tstop=28.25u
+.param level=0 vcmin=0.25
+
+* differential input of level x 0.5 V, 1 kOhm per side
+vinp inp_source 0 {vcmin+level*0.25}
+rinp inp_source inp 1k
+vinn inn_source 0 {vcmin-level*0.25}
+rinn inn_source inn 1k
+
+vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
+rpd pd_source pd 1k
+
+.option method=gear reltol=1e-3 klu
+.tran 10n {tstop}
+
+.control
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst_int) i(vvdd)
+run
+show all : as ad
+wrdata modulator.data v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst_int) i(vvdd)
+.endc
+.end
