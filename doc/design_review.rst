@@ -103,8 +103,9 @@ corner named.
      - serious
      - The logic is reset by an always-on signal from clockgen, released once VDDSW is up and before the first
        lclk rise, and the modulator brings that reset and VDDSW out.
-     - Not yet built: the reset, its ports and the wakeup bench's two margins (VDDSW at 90% to the fall of the
-       reset, and that fall to the first lclk rise) come with the corner closure. Listed in signoff/pending.
+     - Rows reset_supply_margin and reset_clock_margin (wakeup bench: 9.9, 15.4 and 7.3 ns, and 753 to 764 ns, at
+       tt, slow and fast in signoff sim, schematic). The reset bench releases lrst after a supply return that
+       scrambles the registers (row reset_sequence).
    * - 11
      - SNDR and SFDR had no stated tone. The 12.8 kHz agreement sine puts every harmonic above 20 kHz, so a
        -60 dBc third harmonic leaves both rows passing while a 3 kHz input would give about 60 dB.
@@ -118,16 +119,16 @@ corner named.
        row cannot see.
      - serious
      - Centre the output window (folding-node bias, cascode sizes, VCMO).
-     - Not yet built: a DC-gain bench with the outputs held 0.14 V a side either way, with a project row of 60 dB
-       for OTA1 at every corner. Listed in signoff/pending.
+     - Row ota1_swing_gain (60 dB at every corner), with OTA2's figure printed by ota2_swing. Before the fix the
+       gain over the swing was 52.0 dB at fast for OTA1 and 48.1 dB for OTA2 (signoff sim, schematic).
    * - 13
      - In phi1 the feedback factor rises and the load falls. With phi1 held, OTA2 has 31 deg of phase margin at
        fast and 25 to 26 deg of common-mode margin at every corner, and OTA1 46 deg at fast. The phi2 bench of OTA1
        carries the 400 fF sampling load of integ2, which is on v1 only in phi1.
      - serious
      - Compensate both OTAs for phi1 and bench each phase with its own loads.
-     - Not yet built: phi1 loop benches with project rows of 45 deg for both margins of both OTAs at every corner.
-       Listed in signoff/pending.
+     - Rows ota1_hold_pm, ota1_hold_cm_pm, ota2_hold_pm and ota2_hold_cm_pm (45 deg at every corner). ota1_loop no
+       longer carries integ2's load. Row int2_settling holds integ2 within the half period.
    * - 14
      - The whole-circuit run takes about 25 CPU s a clock (1,250 time points a clock at 27 ms). 43% of the points
        are under 10 ps, because the marker sources' 1 ps edges make breakpoint pairs. The modulator bench takes
@@ -135,8 +136,8 @@ corner named.
      - serious
      - Mend the time-step collapse at the comparator edges at its cause, then measure the other levers. The run
        must hold with a DC input of 0.9 FS of each sign.
-     - Not yet built: make benchmark and the DC-input bench come with the corner closure. Listed in
-       signoff/pending.
+     - Rows full_scale_pos and full_scale_neg (DC input of 0.9 FS of each sign, 64 clocks, slow and fast), and
+       make benchmark. The cause of the collapse is found, but the run time is still listed in signoff/pending.
    * - 15
      - bias_start is signed (a dead core scores -100%) and the cut of the power-down pulse is printed but not held.
        int1_settling counts from the rise of phi2, about 8 ns after the half period starts, with a band relative to
@@ -145,9 +146,9 @@ corner named.
      - minor
      - Take the magnitude and hold the cut, count from the CLK fall and hold the step within 1% of 125 mV, take the
        first sample in band after the last exit, and check every column.
-     - The modulator bench now checks the junction areas of every MOS column that ngspice shows (996 devices
-       in the .ci/run of commit 4db7b82). Not yet built: bias_ramp, int1_step and wakeup are mended with the
-       corner closure. Listed in signoff/pending.
+     - The modulator bench checks the junction areas of every MOS column that ngspice shows (996 devices in the
+       .ci/run of commit 4db7b82). Rows bias_start (magnitude), bias_cut and int1_step_size, int1_settling counted
+       from the CLK fall, and the wake-up time taken at the first sample in band after the last exit.
    * - 16
      - At slow with a DC input of +0.4 V (0.8 FS) the code sat at 6 for all 56 clocks of a 24 us run while the
        quantizer gave t = 11111111, so the encoder in the loop lost two units. The RTL in Icarus conserved the code
@@ -157,5 +158,6 @@ corner named.
      - serious
      - Give the logic in d_cosim a delay that the input spread cannot fall within, model the encoder latency where
        no event is lost, and check code conservation in every whole-circuit run.
-     - Not yet built: a project row in the modulator bench (clocks in which d and t differ in the number of bits
-       high, 0 at every corner) and the DC-input run at 0.9 FS. Listed in signoff/pending.
+     - Rows code_conservation (the sine run at every corner), code_conservation_dc_pos and _neg (the 0.9 FS runs),
+       and encoder_events (the logic alone with seeded edges under 1 ps apart). The deck lost 85 of 398 clocks with
+       the former model and loses none now (signoff sim, every corner).

@@ -23,40 +23,53 @@ INP/INN --[ integ1: Cs1, Cint1, DAC1, OTA1 ]--v1--[ integ2: Cs2, Cint2, DAC2, OT
 
 Every figure below is a schematic simulation: no block is drawn yet, so nothing is extracted, and the model
 does not exist yet. The figures come from `signoff run signoff/weldsm.toml` in `.ci/run` on a clean clone of
-commit 4db7b82 (2026-12-23, 8 cores), whose circuits, logic and benches are those of this tree. Rows marked extracted
-in the specification are held on the schematic until the first integrator is drawn.
+commit eaa1999 (2026-12-23, 8 cores), which passed with SIGNOFF OPEN in 5,325 s. Rows marked extracted in the
+specification are held on the schematic until the first integrator is drawn. Mismatch rows use 5 fixed-seed
+samples.
 
-| Row | Limit | tt | slow | fast | Netlist |
-|---|---|---|---|---|---|
-| function_tt: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.047 | | | schematic |
-| function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.047 | 0.041 | 0.062 | schematic |
-| active_current (uA) | at most 600 | 238 | | | schematic |
-| powerdown_current, clock running (nA) | at most 200 | | | 110 | schematic |
-| wakeup (us) | at most 3.0 | 0.385 | 0.385 | 0.190 | schematic |
-| wakeup_stretch (us) | at most 1.5 (stretch) | 0.385 | 0.385 | 0.190 | schematic |
-| bias_level (uA) | at least 0.5 | 10.1 | 5.54 | 15.9 | schematic |
-| bias_start (%) | at most 5 | 0.0 | 0.0 | 0.0 | schematic |
-| ota1_gain (dB) | at least 60 | 67.8 | 70.7 | 64.1 | schematic |
-| ota1_pm (deg) | at least 55 | 78.4 | 83.7 | 73.0 | schematic |
-| ota1_cm_pm (deg) | at least 45 | 78.0 | 82.6 | 72.6 | schematic |
-| int1_settling (ns) | at most 195.3 | 74.6 | 119.0 | 44.6 | schematic |
-| ota2_pm (deg) | at least 55 | 81.6 | 86.0 | 79.2 | schematic |
-| ota2_cm_pm (deg) | at least 45 | 53.4 | 58.5 | 49.2 | schematic |
-| faststart_off, project row (% of bias) | at most 1 | 6e-5 | 2e-8 | 0.004 | schematic |
-| cm_level, project row (mV) | at most 20 | 4.0 | 2.7 | 10.8 | schematic |
-| encoder_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
-| reset_sequence, project row: rst_int sequence errors | 0 | 0 | | | RTL in Icarus |
-| sndr, sfdr, sndr_stretch, agreement | | not built | | | model |
-| encoder_checks, encoder_shaping, flow_slack, flow_violations | | not built | | | RTL and flow |
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.053 | 0.050 | 0.056 |
+| active_current (uA) | at most 600 | 245 | | |
+| powerdown_current, clock running (nA) | at most 200 | | | 132 |
+| wakeup, wakeup_stretch (us) | at most 3.0, 1.5 (stretch) | 0.58 | 0.97 | 0.58 |
+| bias_level (uA) | at least 0.5 | 10.1 | 5.55 | 16.0 |
+| bias_start (%) | at most 5 | 0 | 0 | 0 |
+| ota1_gain (dB) | at least 60 | 70.6 | 75.5 | 65.3 |
+| ota1_pm, ota1_cm_pm (deg) | at least 55, 45 | 79.5, 92.1 | 82.6, 92.2 | 74.6, 92.1 |
+| int1_settling (ns) | at most 195.3 | 79.7 | 126.5 | 61.5 |
+| ota2_pm, ota2_cm_pm (deg) | at least 55, 45 | 89.7, 81.2 | 92.5, 83.3 | 88.9, 80.3 |
+| encoder_reset: unknown outputs after reset (RTL in Icarus) | 0 | 0 | | |
+| faststart_off, project row (% of bias) | at most 1 | 6e-5 | 2e-8 | 0.004 |
+| cm_level, project row (mV) | at most 20 | 5.0 | 5.9 | 12.4 |
+| reset_sequence, project row (RTL in Icarus) | 0 | 0 | | |
+| reset_supply_margin, reset_clock_margin, project rows (ns) | at least 0 | 9.9, 760 | 15.4, 753 | 7.3, 764 |
+| ota1_hold_pm, ota1_hold_cm_pm, project rows (deg) | at least 45 | 64.4, 77.4 | 68.1, 83.0 | 61.5, 78.9 |
+| ota2_hold_pm, ota2_hold_cm_pm, project rows (deg) | at least 45 | 78.9, 66.3 | 80.9, 67.0 | 76.9, 65.7 |
+| ota1_swing_gain, project row (dB) | at least 60 | 70.3 | 75.2 | 63.6 |
+| int2_settling, project row (ns) | at most 195.3 | 128.2 | 184.9 | 99.8 |
+| code_conservation, encoder_events, project rows (clocks) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| full_scale_pos, full_scale_neg, project rows (%FS, 0.9 FS DC) | at most 1 | | 0.070, 0.070 | 0.052, 0.052 |
+| code_conservation_dc_pos, _dc_neg, project rows (clocks) | 0 | | 0, 0 | 0, 0 |
+| int1_step_size, project row (%) | at most 1 | 0.076 | 0.007 | 0.062 |
+| bias_cut, project row (%) | at most 1 | 0.005 | 0.008 | 0.008 |
+| comparator_offset, project row (mV rms, 5 samples) | at most 8 | 5.14 | | |
+| dac1_unit_sigma, cs1_mismatch (%, 5 samples) | no limit | 0.071, 0.021 | | |
+| int1_offset_mean, int1_offset_sigma (mV, 5 samples) | no limit | 0.009, 0.35 | | |
+| sndr, sfdr, sndr_stretch, agreement | | not built | | |
+| encoder_checks, encoder_shaping, flow_slack, flow_violations | | not built | | |
 
-The same run drew 135 uA at slow and 372 uA at fast while converting, which no row judges.
+The same run drew 139 uA at slow and 384 uA at fast while converting, which no row judges. The comparator
+offset row ran at tt only. `signoff sim` of comparator_offset with 5 samples gave 5.34 mV at slow and 6.18 mV
+at fast, with v2 at VDD/2 before VCMO moved to 0.525 VDD.
 
-The whole-circuit run is slow. In that CI run the typical modulator bench took 4,172 CPU seconds on one
-thread for 200 clocks (249,868 time points, about 1,250 a clock), slow and fast took 4,132 and 4,157 s, and
-`.ci/run` took 73 minutes.
+The whole-circuit run is slow. In that CI run the sine runs took 5,060, 5,041 and 5,074 CPU s (tt, slow,
+fast) for 200 clocks at about 1,270 time points a clock, with the machine fully loaded. The typical run took
+4,172 s on a less loaded machine in the .ci/run of commit 4db7b82. `make benchmark` has not been run on this
+tree. The time-step study is in doc/design_notes.rst.
 
-Rows that are not built stand in `signoff/pending` with their reasons, as do the findings of the design
-review that are still open (doc/design_review.rst).
+Rows that are not built stand in `signoff/pending` with their reasons, as do the items of the corner closure
+that are still open.
 
 ## Sign-off
 
@@ -84,6 +97,11 @@ make test
 `.ci/run` builds everything, passes the tests and then runs `signoff run` on every configuration in
 `signoff/`, which simulates the modulator at every corner along with the other benches.
 
+Two longer jobs stay outside CI. `make benchmark` runs the typical modulator bench on one thread and prints
+its CPU seconds, time points a clock and tracking error. `make crossings` runs each block's shortest bench at
+the crossings of the supply, temperature and process ranges (signoff/crossings/crossings.toml adds the two
+corners that cross the passives against the MOS devices) and writes doc/crossings.rst.
+
 The tools used are ngspice 45 with its Verilator bridge (`ngspice vlnggen`), Verilator 5, Icarus Verilog,
 Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
@@ -95,6 +113,6 @@ Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | logic/ | the encoder, output code and wake-up sequencer in SystemVerilog, and the d_cosim wrapper |
 | benches/ | ngspice benches of the specification rows and of single blocks, and the Icarus reset bench |
 | weldsm/ | sizing tables, decimation and the measurements of the whole-circuit benches |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configuration, the locked limits, the list of open items, and the crossings configuration |
+| doc/ | design review, design notes and the crossings record |
 | tests/ | tests of the measurements and the planted faults |
