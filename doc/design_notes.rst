@@ -254,7 +254,8 @@ Logic reset before its supply
    The logic was reset by PD, and its registers sit on VDDSW, which returns only after PD falls, so the reset
    ended before the supply was up and the registers started at random. clockgen now makes lrst on VDD. It is high
    in power-down and falls after a second rppd and cap_cmim delay that runs from VDDSW behind pdb_late, because
-   pdb_late alone follows VDDSW up from about half its level. With rlen = 62 um clockgen_phases gave supply margins
+   pdb_late alone follows VDDSW up from about half its level. With rlen = 62 um clockgen_phases (signoff sim,
+   schematic) gave supply margins
    of 2.8 ns (tt), 7.3 ns (slow) and 1.4 ns (fast), and with 150 um it gives 10.2, 16.0 and 7.5 ns. In the whole
    circuit the margins are 9.9, 15.4 and 7.3 ns, and the first lclk rise comes 753 to 764 ns after lrst falls
    (signoff sim of wakeup at each corner, schematic). The pull-down is a stack that is off in power-down, and the
@@ -273,7 +274,7 @@ Encoder outputs lost in d_cosim
    that point is written straight to the outputs, and each such write sets the changed flag of the outputs that it
    moves and clears it on the others, so a second queued change cancels the first one's events, which are never
    sent again. Any delay therefore loses events from edges closer than about the delay: the encoder_events deck
-   lost 85 of 398 clocks with delay = 1 ns and 20 with 10 ps. The model now exports registered state only, which
+   (signoff sim at tt) lost 85 of 398 clocks with delay = 1 ns and 20 with 10 ps. The model now exports registered state only, which
    changes on lclk, lrst and VDDSW edges alone, and the swappers are netlisted in benches/logic.sp as d_lut
    multiplexers of 0.3 ns a level with equal rise and fall, which keep every event. encoder_events counts no
    mismatched clock at any corner, also with a 20 ps edge spread in which 116 clocks hold edge pairs under 1 ps
@@ -282,6 +283,12 @@ Encoder outputs lost in d_cosim
 Wake-up time one sample early
    ready_us was the last sample outside the band. It is now the first sample in band after the last exit
    (decimation.settled_from), and a record that ends outside the band fails the bench.
+
+No operating point for some mismatch draws at slow
+   Two of five comparator_offset samples at slow (seeds 2 and 4 with the enlarged latch, seed 3 with the former
+   one) ended in "Transient op failed" with NaN on every node, so the runs gave no offset. The supply of the bench
+   now ramps from 0 V over 2 ns, so the operating point is taken with every node at 0 V, and all five samples ran
+   (5.34 mV rms, signoff sim at slow, schematic).
 
 Whole circuit in ngspice
 ------------------------
