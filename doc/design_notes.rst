@@ -247,6 +247,12 @@ Latch devices set the comparator offset
    decision after a 5 mV step takes 1.9 ns at slow (1.4 ns tt, 1.2 ns fast). All are signoff sim runs of
    comparator_offset (5 samples) and comparator_decision, schematic.
 
+No operating point for some mismatch draws at slow
+   Two of five comparator_offset samples at slow (seeds 2 and 4 with the enlarged latch, seed 3 with the former
+   one) ended in "Transient op failed" with NaN on every node, so the runs gave no offset. The supply of the bench
+   now ramps from 0 V over 2 ns, so the operating point is taken with every node at 0 V, and all five samples ran
+   (5.34 mV rms, signoff sim at slow, schematic).
+
 Logic
 -----
 
@@ -283,12 +289,6 @@ Encoder outputs lost in d_cosim
 Wake-up time one sample early
    ready_us was the last sample outside the band. It is now the first sample in band after the last exit
    (decimation.settled_from), and a record that ends outside the band fails the bench.
-
-No operating point for some mismatch draws at slow
-   Two of five comparator_offset samples at slow (seeds 2 and 4 with the enlarged latch, seed 3 with the former
-   one) ended in "Transient op failed" with NaN on every node, so the runs gave no offset. The supply of the bench
-   now ramps from 0 V over 2 ns, so the operating point is taken with every node at 0 V, and all five samples ran
-   (5.34 mV rms, signoff sim at slow, schematic).
 
 Whole circuit in ngspice
 ------------------------
