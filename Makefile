@@ -3,9 +3,9 @@ BUILD := build
 LOGIC_SEED ?= 1
 OUT ?= $(BUILD)/encoder_reset
 
-.PHONY: all setup tables logic encoder-reset sim benchmark crossings test clean
+.PHONY: all setup tables logic layout layout-png encoder-reset sim benchmark crossings test clean
 
-all: tables logic
+all: tables logic layout
 
 tables: $(BUILD)/tables/tables.md
 
@@ -21,6 +21,20 @@ $(BUILD)/logic/weldsm_cosim.so: logic/weldsm_logic.sv logic/weldsm_cosim.sv
 		$(CURDIR)/logic/weldsm_logic.sv $(CURDIR)/logic/weldsm_cosim.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	test -f $(BUILD)/logic/.so || { tail -20 $(BUILD)/logic/vlnggen.log; exit 1; }
 	mv $(BUILD)/logic/.so $@
+
+# the first integrator, drawn from the kit's pcells, and its extraction with each transistor's fingers
+# joined, which the whole-circuit benches simulate at the schematic's device count
+layout: $(BUILD)/layout/integ1.gds $(BUILD)/layout/integ1.joined.spice
+
+$(BUILD)/layout/integ1.joined.spice: $(BUILD)/layout/integ1.gds weldsm/extraction.py
+	signoff extract signoff/integ1.toml integ1 > $(BUILD)/layout/extract.log 2>&1 || { cat $(BUILD)/layout/extract.log; exit 1; }
+	$(PYTHON) -m weldsm.extraction $(BUILD)/extracted/integ1.spice $@
+
+$(BUILD)/layout/integ1.gds: layout/integ1.py circuits/integ1.sp circuits/ota1.sp circuits/dac8.sp
+	$(PYTHON) layout/integ1.py --out $@
+
+layout-png: $(BUILD)/layout/integ1.gds
+	$(PYTHON) layout/integ1.py --out $< --png doc/integ1_layout.png
 
 encoder-reset:
 	mkdir -p $(OUT)

@@ -58,7 +58,7 @@ xqp v2p vdd cap_cmim w=10.33u l=10.33u
 xqn v2n vdd cap_cmim w=10.33u l=10.33u
 
 .csparam vmid={vdd/2}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(phi2) v(clk)

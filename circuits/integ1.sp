@@ -119,21 +119,4 @@ xrfnp fbn rstl vcmo vdd sg13_lv_pmos w=16u l=0.25u ng=2
 * amplifier, summing node p on the inverting input
 xota sumn sump outp outn fbp fbn vcmo vcmfb ibias phi1 phi1b phi2 phi2b rsth rstl pd vdd vss ota1
 
-* wire loads at 0.1 fF/um, cmim bottom plates at 0.02 fF/um2
-* sump and sumn, 200 um
-xcw_sump sump vss cparasitic c=20f
-xcw_sumn sumn vss cparasitic c=20f
-* topp and topn, 300 um
-xcw_topp topp vss cparasitic c=30f
-xcw_topn topn vss cparasitic c=30f
-* botp and botn, 100 um and 1330 um2 of plate
-xcw_botp botp vss cparasitic c=40f
-xcw_botn botn vss cparasitic c=40f
-* fbp and fbn, 200 um and 5330 um2 of plate
-xcw_fbp fbp vss cparasitic c=130f
-xcw_fbn fbn vss cparasitic c=130f
-* outp and outn, 100 um
-xcw_outp outp vss cparasitic c=10f
-xcw_outn outn vss cparasitic c=10f
-
 .ends

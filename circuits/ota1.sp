@@ -102,11 +102,4 @@ xrbpp bp rstb vcmo vdd sg13_lv_pmos w=0.5u l=0.25u
 xrbnn bn rst vcmo vss sg13_lv_nmos w=0.5u l=0.25u
 xrbnp bn rstb vcmo vdd sg13_lv_pmos w=0.5u l=0.25u
 
-* wire loads at 0.1 fF/um
-* folding nodes, 60 um
-xcw_fp fp vss cparasitic c=6f
-xcw_fn fn vss cparasitic c=6f
-* cmfb control, 50 um
-xcw_ctl ctl vss cparasitic c=5f
-
 .ends

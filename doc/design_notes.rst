@@ -316,6 +316,14 @@ Charge tolerance and the regenerating latch
    comparator, stopped at 1.57 us with a 2 mV input and ran with chgtol = 1e-16, which it now carries. All of
    these are signoff sim runs at tt of the schematic.
 
+The integrator step at ff, 1.32 V and -40 C
+   The int1_step bench stopped with a time step too small at 1.96 us, with trouble at node vdd, at ff, 1.32 V
+   and -40 C (make crossings, doc/crossings.rst). The cause was not traced further. Like the int1_offset bench,
+   which has no comparator either, it ran once chgtol was 1e-16, settling in 47.0 ns with a step
+   0.14% from 125 mV (signoff sim of signoff/crossings/crossings.toml at fast with temp = -40), and at tt it
+   gave 79.8 ns and 0.075% as before (signoff sim at tt), in about 6 CPU minutes. The bench now carries that
+   chgtol.
+
 XSPICE tightens the whole circuit's step control
    With any XSPICE device in a circuit ngspice sets trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
    devices" in the log), unless the control variable xtrtol is set. The logic's bridges and d_cosim therefore
@@ -359,6 +367,21 @@ Time points of the whole-circuit run
         - no figure
         - stopped
         - time step too small at 2.36 us
+      * - pulse markers with 10 ps edges, +0.9 FS at slow and -0.9 FS at fast, 64 clocks
+        - 1,094 and 1,102
+        - 1,820 and 1,803 s
+        - hold, errors 0.070 and 0.052% FS as with 1 ps edges
+      * - pulse markers with 100 ps edges, same runs
+        - 956 at fast
+        - 1,667 s at fast
+        - holds at fast (0.052% FS) but stopped at 0.92 us with +0.9 FS at slow
+
+   The edge rows ran on copies of commit b4c286b with eight simulations sharing the machine, so their CPU
+   times are not comparable with the others. A pulse marker with edges of length tr puts two breakpoints tr
+   apart, and ngspice restarts the step after them at a tenth of tr, from which it doubles back to about a
+   nanosecond. Longer edges therefore save points, but the 100 ps edges no longer carried a latch decision
+   at slow, and the 10 ps edges saved 10% of the points, too little to change the run's cost. The 1 ps
+   markers stay.
 
    Of the 1,026 points a clock without markers, 540 fall in the 20 ns after the clock rise and 410 in the 16 ns
    after its fall, where the phases switch and the comparators decide, and only about 70 in the rest of the
@@ -382,3 +405,29 @@ CPU time of the whole-circuit run
    The deck asked ngspice for ``rusage cputime``, which printed nothing in a batch run under the bench, so no
    CPU time was recorded (the .ci/run of commit b1c0b1e). The bench now takes the CPU time of the ngspice process from the operating system
    and prints it with the number of time points.
+
+First integrator, drawn
+-----------------------
+
+Transistor fingers in the extraction
+   Magic extracts every finger of the drawn integ1 as a device of its own: 756 transistors against the
+   schematic's 261, with 2,693 wiring capacitors. int1_step took 873 CPU s at tt on that netlist against
+   350 s on the schematic, and the whole-circuit runs would have grown by about half. make layout now joins
+   the fingers of each transistor (same model, length, gate, bulk and pair of source and drain nets) into one
+   device with the summed width, junction areas and perimeters kept on their nets, and ng set to the count
+   (weldsm/extraction.py). The joined netlist has 261 transistors and every capacitor of Magic's, and
+   int1_step took 409 s on it, settling in 85.7 ns against 83.2 ns on Magic's netlist (signoff sim runs at tt,
+   one thread, with other runs sharing the machine). ota1_loop at tt gave a phase margin of 80.7 deg on the
+   joined netlist and 79.9 deg on Magic's, and a common-mode margin of 92.5 and 94.0 deg. signoff/weldsm.toml
+   simulates the joined netlist and signoff/integ1.toml Magic's own.
+
+Wire loads and LVS
+   signoff's LVS refuses ideal elements, so the estimated wire loads of integ1 and of OTA1 (cparasitic, 11 fF
+   on OTA1's folding nodes and CMFB control) went when integ1 was drawn. The ota1_noise bench, which
+   simulates OTA1 alone on its schematic, now runs without them.
+
+Integrator step on the extraction
+   On the drawn integ1 the step of int1_step was 0.49% from 125 mV at slow against 0.007% on the schematic,
+   still within the 1% of its row (signoff sim at slow on Magic's netlist of the drawn integ1). The wiring over the capacitor
+   arrays adds to Cint1 and to the DAC units in different amounts (sump to fbp alone is 77 fF), which would
+   move the ratio, but this was not confirmed by a run.

@@ -97,13 +97,22 @@ make test
 `.ci/run` builds everything, passes the tests and then runs `signoff run` on every configuration in
 `signoff/`, which simulates the modulator at every corner along with the other benches.
 
+The first integrator is drawn. `make layout` (part of `make`) writes build/layout/integ1.gds, has signoff
+extract it with Magic, and joins each extracted transistor's fingers into one device for the simulations;
+`make layout-png` redraws doc/integ1_layout.png. signoff/integ1.toml checks the drawing (KLayout DRC, LVS
+with netgen, capacitance extraction, and ota1_pm on Magic's netlist), and signoff/weldsm.toml simulates the
+joined netlist of integ1 in every bench that contains it.
+
+![integ1 layout](doc/integ1_layout.png)
+
 Two longer jobs stay outside CI. `make benchmark` runs the typical modulator bench on one thread and prints
 its CPU seconds, time points a clock and tracking error. `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges (signoff/crossings/crossings.toml adds the two
 corners that cross the passives against the MOS devices) and writes doc/crossings.rst.
 
 The tools used are ngspice 45 with its Verilator bridge (`ngspice vlnggen`), Verilator 5, Icarus Verilog,
-Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Python 3 with NumPy, pytest, gdstk and the KLayout module, Magic and netgen (through `signoff extract`), and the
+IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Contents
 
@@ -112,7 +121,8 @@ Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | circuits/ | one block a file, hand-written SPICE: ota1, ota2, dac8, integ1, integ2, comparator, quantizer, bias, clockgen, powergate, and the modulator top level |
 | logic/ | the encoder, output code and wake-up sequencer in SystemVerilog, and the d_cosim wrapper |
 | benches/ | ngspice benches of the specification rows and of single blocks, and the Icarus reset bench |
-| weldsm/ | sizing tables, decimation and the measurements of the whole-circuit benches |
-| signoff/ | the sign-off configuration, the locked limits, the list of open items, and the crossings configuration |
-| doc/ | design review, design notes and the crossings record |
+| weldsm/ | sizing tables, decimation, the measurements of the whole-circuit benches, and the joining of the extraction's transistor fingers |
+| layout/ | the first integrator drawn in gdstk from the kit's PCells (`make layout`) |
+| signoff/ | the sign-off configurations of the macro and of the drawn first integrator, the locked limits, the list of open items, and the crossings configuration |
+| doc/ | design review, design notes, the crossings record and a picture of the integ1 layout |
 | tests/ | tests of the measurements and the planted faults |
