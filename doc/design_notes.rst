@@ -431,3 +431,19 @@ Integrator step on the extraction
    still within the 1% of its row (signoff sim at slow on Magic's netlist of the drawn integ1). The wiring over the capacitor
    arrays adds to Cint1 and to the DAC units in different amounts (sump to fbp alone is 77 fF), which would
    move the ratio, but this was not confirmed by a run.
+
+Coupling capacitors and the whole-circuit runs
+   On the joined netlist the dc runs of the whole circuit took 2,244 to 2,409 CPU s for 64 clocks, against
+   1,600 to 1,720 s on the schematic, with 1,268 to 1,278 points a clock against 1,219 to 1,224 (.ci/run of
+   commit c4f95f5, stopped before its sine runs ended). The points rose by 4% and the cost of a point by a
+   quarter. Of Magic's 2,555 coupling capacitors 2,044 are under 1 fF and hold 292 fF of the 3,370 fF of
+   coupling, yet each adds matrix entries. make layout now moves every coupling capacitor under 1 fF to
+   ground at both of its nets. ota1_loop at tt (80.71 deg against 80.71) and ota1_hold at fast (64.80 deg
+   against 64.78) and int1_step at tt (85.7 ns on both) did not move (signoff sim runs).
+
+Full scale on the extracted integ1
+   In the same .ci/run the -0.9 FS run at fast stopped with a time step too small at 14.86 us, 36 clocks
+   after release, while the other three dc runs held (0.021, 0.046 and 0.144% FS, no conservation miss).
+   With the schematic integ1 the same run had held. The dc runs now stand outside CI (make fullscale), since
+   CI with them was heading for an estimated 115 minutes against the 60 it is allowed, and the failure stays
+   listed in signoff/pending.

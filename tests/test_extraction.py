@@ -67,3 +67,48 @@ def test_missing_or_empty_netlist_fails(tmp_path):
     done = subprocess.run(command + [str(empty), str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+COUPLING = """\
+.subckt pair a b vss
+Cw0 a b 0.4f
+Cw1 a b 2e-15
+Cw2 a vss 3e-15
+Cw3 b a 0.3f
+.ends pair
+"""
+
+
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            name, first, second, value = line.split()
+            found[name] = (first, second, extraction.number(value))
+    return found
+
+
+def test_small_coupling_moves_to_ground_on_both_nets():
+    text, moved = extraction.lump_coupling(COUPLING, 1e-15)
+    assert moved == 2
+    found = capacitors(text)
+    assert found["Cw1"] == ("a", "b", pytest.approx(2e-15))
+    assert found["Cw2"] == ("a", "vss", pytest.approx(3e-15))
+    grounded = {first: value for name, (first, second, value) in found.items() if name.startswith("Cground")}
+    assert grounded["a"] == pytest.approx(0.7e-15)
+    assert grounded["b"] == pytest.approx(0.7e-15)
+    assert "Cw0" not in found and "Cw3" not in found
+    assert text.rstrip().endswith(".ends pair")
+
+
+def test_coupling_floor_of_zero_keeps_every_capacitor():
+    text, moved = extraction.lump_coupling(COUPLING, 0.0)
+    assert moved == 0
+    assert set(capacitors(text)) == {"Cw0", "Cw1", "Cw2", "Cw3"}
+
+
+def test_garbled_capacitors_fail():
+    with pytest.raises(ValueError):
+        extraction.lump_coupling(COUPLING.replace("0.4f", "0.4x"), 1e-15)
+    with pytest.raises(ValueError):
+        extraction.lump_coupling(COUPLING.replace(".ends pair\n", ""), 1e-15)

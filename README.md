@@ -105,8 +105,9 @@ joined netlist of integ1 in every bench that contains it.
 
 ![integ1 layout](doc/integ1_layout.png)
 
-Two longer jobs stay outside CI. `make benchmark` runs the typical modulator bench on one thread and prints
-its CPU seconds, time points a clock and tracking error. `make crossings` runs each block's shortest bench at
+Three longer jobs stay outside CI. `make benchmark` runs the typical modulator bench on one thread and prints
+its CPU seconds, time points a clock and tracking error. `make fullscale` runs the whole circuit with dc inputs
+of +0.9 and -0.9 FS at slow and fast (signoff/fullscale/fullscale.toml) and fails unless all eight rows are met. `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges (signoff/crossings/crossings.toml adds the two
 corners that cross the passives against the MOS devices) and writes doc/crossings.rst.
 
