@@ -445,5 +445,17 @@ Full scale on the extracted integ1
    In the same .ci/run the -0.9 FS run at fast stopped with a time step too small at 14.86 us, 36 clocks
    after release, while the other three dc runs held (0.021, 0.046 and 0.144% FS, no conservation miss).
    With the schematic integ1 the same run had held. The dc runs now stand outside CI (make fullscale), since
-   CI with them was heading for an estimated 115 minutes against the 60 it is allowed, and the failure stays
-   listed in signoff/pending.
+   CI with them was heading for an estimated 115 minutes against the 60 it is allowed. make fullscale on
+   commit e6b13ca, with the small coupling capacitors grounded, held all four runs: 0.046 and 0.039% FS at
+   +0.9 FS and 0.132 and 0.327% at -0.9 FS (slow and fast), no conservation miss, 1,268 to 1,279 points a
+   clock and 2,226 to 2,393 CPU s with seven simulations sharing the machine. So grounding the capacitors did
+   not lower the cost of a point measurably, and one passing run does not show that the stop is gone.
+
+Output common mode of OTA1 on the extraction
+   On the extracted integ1 the settled output common mode of OTA1 sat 14.3, 15.4 and 13.5 mV from VCMO at tt,
+   slow and fast after wake-up, against 5.0, 5.9 and 12.4 mV on the schematic, still within the 20 mV of
+   cm_level. Because the wake-up time counts until both common modes are within 20 mV, it rose to 1.75 us at
+   slow and 2.34 us at fast (0.97 and 0.58 us on the schematic), within the 3 us of wakeup but over the
+   1.5 us stretch (.ci/run of commit e6b13ca). OTA1's common-mode feedback is a switched-capacitor network of
+   100 fF sense and 50 fF refresh capacitors whose plates now carry wiring capacitance, which would move the
+   charge that it balances, but no run has yet separated that from the loss of the estimated wire loads.
