@@ -459,3 +459,20 @@ Output common mode of OTA1 on the extraction
    1.5 us stretch (.ci/run of commit e6b13ca). OTA1's common-mode feedback is a switched-capacitor network of
    100 fF sense and 50 fF refresh capacitors whose plates now carry wiring capacitance, which would move the
    charge that it balances, but no run has yet separated that from the loss of the estimated wire loads.
+
+Tracking error on the extraction
+   With the extracted integ1 the -6 dBFS sine tracked with 0.157% FS error at tt and 0.102% at slow, against
+   0.053 and 0.050% on the schematic, within the 1% of function (.ci/run of commit e6b13ca). The runs took
+   6,300 and 6,285 CPU s with 1,305 and 1,298 points a clock. The cause of the larger error has not been
+   traced; the summing nodes' 300 fF of wiring against the schematic's 20 fF estimate lowers the first
+   integrator's feedback factor, and the step error at slow rose from 0.007 to 0.44%.
+
+DAC1 units on the extraction
+   dac1_unit_sigma read 1.28% on the extracted integ1 against 0.071% on the schematic (5 samples at tt, .ci/run
+   of commit e6b13ca). The wiring capacitance of each drawn unit differs, so the figure now holds a systematic
+   spread beside the kit's mismatch. This has not been separated by a run yet.
+
+Fast sine run on the extraction
+   In the .ci/run of commit e6b13ca the sine run at fast ended, but the bench's reader refused its record
+   because the time did not increase, so function and code_conservation have no value at fast. The record and
+   the reader have not been examined yet.

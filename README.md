@@ -21,52 +21,54 @@ INP/INN --[ integ1: Cs1, Cint1, DAC1, OTA1 ]--v1--[ integ2: Cs2, Cint2, DAC2, OT
 
 ## Results
 
-Every figure below is a schematic simulation: no block is drawn yet, so nothing is extracted, and the model
-does not exist yet. The figures come from `signoff run signoff/weldsm.toml` in `.ci/run` on a clean clone of
-commit eaa1999 (2026-12-23, 8 cores), which passed with SIGNOFF OPEN in 5,325 s. Rows marked extracted in the
-specification are held on the schematic until the first integrator is drawn. Mismatch rows use 5 fixed-seed
-samples.
+The first integrator (integ1: OTA1, Cs1, Cint1, DAC1 and its drivers) is drawn, and every bench that contains
+it simulates its extraction: Magic's netlist with each transistor's fingers joined and the coupling capacitors
+under 1 fF moved to ground (`make layout`). So the rows of ota1, integ1 and the whole circuit below are figures
+of the extracted integ1 with the other blocks on their schematics, and the rows of OTA2, integ2 and the
+comparators are schematic. The model does not exist yet. The figures come from `signoff run` in `.ci/run` on a
+clean clone of commit e6b13ca (2026-12-23, 8 cores), which failed after about 110 minutes: the fast sine run stopped in the bench's reader, because the ngspice record's time did not increase, so function and code_conservation have no value at fast. Every other row ran. Mismatch rows use 5 fixed-seed samples.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.053 | 0.050 | 0.056 |
-| active_current (uA) | at most 600 | 245 | | |
-| powerdown_current, clock running (nA) | at most 200 | | | 132 |
-| wakeup, wakeup_stretch (us) | at most 3.0, 1.5 (stretch) | 0.58 | 0.97 | 0.58 |
+| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.157 | 0.102 | no value |
+| active_current (uA) | at most 600 | 250 | | |
+| powerdown_current, clock running (nA) | at most 200 | | | 131 |
+| wakeup, wakeup_stretch (us) | at most 3.0, 1.5 (stretch) | 0.39 | 1.75 | 2.34 |
 | bias_level (uA) | at least 0.5 | 10.1 | 5.55 | 16.0 |
 | bias_start (%) | at most 5 | 0 | 0 | 0 |
 | ota1_gain (dB) | at least 60 | 70.6 | 75.5 | 65.3 |
-| ota1_pm, ota1_cm_pm (deg) | at least 55, 45 | 79.5, 92.1 | 82.6, 92.2 | 74.6, 92.1 |
-| int1_settling (ns) | at most 195.3 | 79.7 | 126.5 | 61.5 |
-| ota2_pm, ota2_cm_pm (deg) | at least 55, 45 | 89.7, 81.2 | 92.5, 83.3 | 88.9, 80.3 |
+| ota1_pm, ota1_cm_pm (deg) | at least 55, 45 | 80.7, 92.4 | 81.6, 92.3 | 75.8, 92.2 |
+| int1_settling (ns) | at most 195.3 | 85.7 | 132.2 | 66.1 |
+| ota2_pm, ota2_cm_pm (deg) | at least 55, 45 | 89.7, 81.2 | 92.4, 83.3 | 88.9, 80.3 |
 | encoder_reset: unknown outputs after reset (RTL in Icarus) | 0 | 0 | | |
 | faststart_off, project row (% of bias) | at most 1 | 6e-5 | 2e-8 | 0.004 |
-| cm_level, project row (mV) | at most 20 | 5.0 | 5.9 | 12.4 |
+| cm_level, project row (mV) | at most 20 | 14.3 | 15.4 | 13.5 |
 | reset_sequence, project row (RTL in Icarus) | 0 | 0 | | |
-| reset_supply_margin, reset_clock_margin, project rows (ns) | at least 0 | 9.9, 760 | 15.4, 753 | 7.3, 764 |
-| ota1_hold_pm, ota1_hold_cm_pm, project rows (deg) | at least 45 | 64.4, 77.4 | 68.1, 83.0 | 61.5, 78.9 |
-| ota2_hold_pm, ota2_hold_cm_pm, project rows (deg) | at least 45 | 78.9, 66.3 | 80.9, 67.0 | 76.9, 65.7 |
+| reset_supply_margin, reset_clock_margin, project rows (ns) | at least 0 | 9.7, 759 | 15.1, 752 | 7.1, 764 |
+| ota1_hold_pm, ota1_hold_cm_pm, project rows (deg) | at least 45 | 67.4, 79.2 | 71.1, 82.5 | 64.8, 81.0 |
+| ota2_hold_pm, ota2_hold_cm_pm, project rows (deg) | at least 45 | 78.9, 66.2 | 80.9, 67.0 | 76.8, 65.7 |
 | ota1_swing_gain, project row (dB) | at least 60 | 70.3 | 75.2 | 63.6 |
 | int2_settling, project row (ns) | at most 195.3 | 128.2 | 184.9 | 99.8 |
-| code_conservation, encoder_events, project rows (clocks) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| full_scale_pos, full_scale_neg, project rows (%FS, 0.9 FS DC) | at most 1 | | 0.070, 0.070 | 0.052, 0.052 |
-| code_conservation_dc_pos, _dc_neg, project rows (clocks) | 0 | | 0, 0 | 0, 0 |
-| int1_step_size, project row (%) | at most 1 | 0.076 | 0.007 | 0.062 |
+| code_conservation, encoder_events, project rows (clocks) | 0 | 0, 0 | 0, 0 | no value, 0 |
+| int1_step_size, project row (%) | at most 1 | 0.084 | 0.44 | 0.38 |
 | bias_cut, project row (%) | at most 1 | 0.005 | 0.008 | 0.008 |
-| comparator_offset, project row (mV rms, 5 samples) | at most 8 | 5.14 | | |
-| dac1_unit_sigma, cs1_mismatch (%, 5 samples) | no limit | 0.071, 0.021 | | |
-| int1_offset_mean, int1_offset_sigma (mV, 5 samples) | no limit | 0.009, 0.35 | | |
+| comparator_offset, project row (mV rms, 5 samples) | at most 8 | 5.14 | 5.11 | 5.85 |
+| dac1_unit_sigma, cs1_mismatch (%, 5 samples) | no limit | 1.28, 0.028 | | |
+| int1_offset_mean, int1_offset_sigma (mV, 5 samples) | no limit | 0.29, 0.48 | | |
 | sndr, sfdr, sndr_stretch, agreement | | not built | | |
 | encoder_checks, encoder_shaping, flow_slack, flow_violations | | not built | | |
 
-The same run drew 139 uA at slow and 384 uA at fast while converting, which no row judges. The comparator
-offset row ran at tt only. `signoff sim` of comparator_offset with 5 samples gave 5.34 mV at slow and 6.18 mV
-at fast, with v2 at VDD/2 before VCMO moved to 0.525 VDD.
+signoff/integ1.toml passed with SIGNOFF PASS in the same run: no DRC error, an LVS match of 361 devices and 35
+ports, and ota1_pm of 79.9 deg at tt on Magic's own netlist of integ1 (area 2.08e5 um^2).
 
-The whole-circuit run is slow. In that CI run the sine runs took 5,060, 5,041 and 5,074 CPU s (tt, slow,
-fast) for 200 clocks at about 1,270 time points a clock, with the machine fully loaded. The typical run took
-4,172 s on a less loaded machine in the .ci/run of commit 4db7b82. `make benchmark` has not been run on this
-tree. The time-step study is in doc/design_notes.rst.
+The full-scale rows (+0.9 and -0.9 FS dc inputs at slow and fast) run outside CI with `make fullscale`. In the
+.ci/run of commit c4f95f5, on the extracted integ1 before the small coupling capacitors were grounded, they
+gave 0.021% FS (+0.9, slow), 0.046% (+0.9, fast) and 0.144% (-0.9, slow) with no conservation miss, and the
+-0.9 FS run at fast stopped with a time step too small after 14.86 us. `make fullscale` on commit e6b13ca, with them grounded, met all eight rows: 0.046 and 0.039% FS at +0.9 FS and
+0.132 and 0.327% at -0.9 FS (slow and fast), with no conservation miss.
+
+The whole-circuit run is slow. In that CI run the sine runs took 6,300 CPU s at tt and 6,285 s at slow for 200 clocks at about 1,300 time points a clock, against 5,060 and 5,041 s on the schematic in the .ci/run of commit eaa1999. The tracking error rose from 0.053 to 0.157% FS at tt, and dac1_unit_sigma from 0.071 to 1.28%, which the design notes record as not yet traced. `make benchmark` has not been run on this tree. The time-step
+study is in doc/design_notes.rst.
 
 Rows that are not built stand in `signoff/pending` with their reasons, as do the items of the corner closure
 that are still open.
