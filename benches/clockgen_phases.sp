@@ -15,7 +15,7 @@ vpd pd_src 0 pwl(0 {vdd} {trel-1n} {vdd} {trel} 0)
 rpd pd_src pd 1k
 
 xgate pd vdd vddsw 0 powergate
-xclk clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd 0 clockgen
+xclk clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic strobe lclk lrst vddsw vdd 0 clockgen
 
 * switch gates of two integrators, wire included
 cl_phi1 phi1 0 1p

@@ -45,7 +45,7 @@ rtn tn_s tn 10k
 ctp tp 0 1p
 ctn tn 0 1p
 
-xdut vp vn tp tn phi1d phi1db phi2 phi2b phi2d phi2db phic q pd vddsw vdd 0 comparator
+xdut vp vn tp tn phi1d phi1db phi2 phi2b phi2d phi2db phic q pd vdd vddsw vdd 0 comparator
 * logic input and 200 um of wire
 cq q 0 25f
 

@@ -1,4 +1,4 @@
-* dac1 units and cs1 of the first integrator, each from the charge that it takes
+* dac1 unit weights and cs1 of the first integrator, each from the charge that it moves
 .include ../circuits/integ1.sp
 .include ../circuits/ota1.sp
 .include ../circuits/dac8.sp
@@ -51,8 +51,7 @@ xdut inp inn fb fb fb fb sump sumn d0 d1 d2 d3 d4 d5 d6 d7
 .control
 set num_threads=1
 
-* integrating phase: all units with their n plates on vrefp (ac1), then each unit with its p plate
-* alone on vrefp (ac2 to ac9)
+* integrating phase, vrefp driven: code zero (ac1), then each unit alone at one (ac2 to ac9)
 alter vvrefp ac = 1
 ac lin 1 1meg 1meg
 foreach k 0 1 2 3 4 5 6 7
@@ -77,31 +76,9 @@ alter vinp ac = 0
 alter vinn ac = 1
 ac lin 1 1meg 1meg
 
-let w = 2 * pi * 1e6
-let units = vector(16)
-let total_n = -imag(ac1.vmsn#branch) / w
-let k = 0
-foreach plot ac2 ac3 ac4 ac5 ac6 ac7 ac8 ac9
-  let units[k] = -imag({$plot}.vmsp#branch) / w
-  let units[k + 8] = total_n + imag({$plot}.vmsn#branch) / w
-  let unit_ff = 1e15 * units[k]
-  echo "unit_ff = $&unit_ff"
-  let unit_ff = 1e15 * units[k + 8]
-  echo "unit_ff = $&unit_ff"
-  let k = k + 1
-end
-let cs1p = -imag(ac10.vmcm#branch) / w
-let cs1n = -imag(ac11.vmcm#branch) / w
-let unit_mean = mean(units)
-let unit_sigma_pct = 100 * sqrt(mean((units - unit_mean) * (units - unit_mean))) / unit_mean
-let unit_mean_ff = 1e15 * unit_mean
-let cs1p_ff = 1e15 * cs1p
-let cs1n_ff = 1e15 * cs1n
-let cs1_mismatch_pct = 200 * (cs1p - cs1n) / (cs1p + cs1n)
-echo "unit_mean_ff = $&unit_mean_ff"
-echo "unit_sigma_pct = $&unit_sigma_pct"
-echo "cs1p_ff = $&cs1p_ff"
-echo "cs1n_ff = $&cs1n_ff"
-echo "cs1_mismatch_pct = $&cs1_mismatch_pct"
+* currents for weldsm.dac1_units_post, by name
+set wr_singlescale
+set wr_vecnames
+wrdata dac1_units.data ac1.vmsp#branch ac1.vmsn#branch ac2.vmsp#branch ac2.vmsn#branch ac3.vmsp#branch ac3.vmsn#branch ac4.vmsp#branch ac4.vmsn#branch ac5.vmsp#branch ac5.vmsn#branch ac6.vmsp#branch ac6.vmsn#branch ac7.vmsp#branch ac7.vmsn#branch ac8.vmsp#branch ac8.vmsn#branch ac9.vmsp#branch ac9.vmsn#branch ac10.vmcm#branch ac11.vmcm#branch
 .endc
 .end

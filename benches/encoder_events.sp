@@ -1,7 +1,7 @@
 encoder events: code conservation of the logic under comparator edges at random spacings
 .include logic.sp
 
-.param tclk=390.625n nclocks=400 spread=0.8n seed=11 vmid={vdd/2}
+.param tclk=390.625n nclocks=400 spread=0.8n tstrobe=10n seed=11 vmid={vdd/2}
 
 * seeded draws in [0, 1): the code of clock n, and the instant of bit k's edge within the spread
 .func fraction(x) = x - floor(x)
@@ -35,13 +35,14 @@ ct5 t5 0 1f
 ct6 t6 0 1f
 ct7 t7 0 1f
 
-* supply up at 50 ns, reset released at 100 ns, lclk rising mid-clock
+* supply up at 50 ns, reset released at 100 ns, strobe after the last comparator edge, lclk rising mid-clock
 vvddsw vddsw 0 pwl(0 0 50n 0 60n {vdd})
 vlrst lrst 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 vdem dem_en 0 {vdd}
+vstrobe strobe 0 pulse(0 {vdd} {tstrobe} 0.1n 0.1n {tclk/4} {tclk})
 vlclk lclk 0 pulse(0 {vdd} {tclk/2} 0.1n 0.1n {tclk/4} {tclk})
 
-xlogic lrst vddsw dem_en lclk t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int logic
+xlogic lrst vddsw dem_en lclk strobe t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int logic
 
 * d units high less t units high
 bunits units 0 v=(v(d0)>vmid)+(v(d1)>vmid)+(v(d2)>vmid)+(v(d3)>vmid)+(v(d4)>vmid)+(v(d5)>vmid)+(v(d6)>vmid)+(v(d7)>vmid)

@@ -4,6 +4,7 @@ module encoder_reset_tb;
     localparam real PERIOD = 390.625;
 
     logic       lclk = 1'b0;
+    logic       strobe = 1'b0;
     logic       lrst = 1'b0;
     logic       powered = 1'b0;
     logic       reset;
@@ -21,11 +22,11 @@ module encoder_reset_tb;
     // the registers sit on vddsw, so the reset reaches them only while it is up
     assign reset = lrst & powered;
 
-    weldsm_logic dut (.lclk, .reset, .dem_en, .t, .d, .code, .rst_int);
+    weldsm_logic dut (.lclk, .strobe, .reset, .dem_en, .t, .d, .code, .rst_int);
 
     // registers come up at random with their supply
     task automatic supply_up();
-        logic [13:0] state = 14'($urandom);
+        logic [21:0] state = 22'($urandom);
         dut.layer3.sign = state[0];
         dut.layer2_upper.sign = state[1];
         dut.layer2_lower.sign = state[2];
@@ -36,6 +37,7 @@ module encoder_reset_tb;
         dut.code = state[10:7];
         dut.release_count = state[12:11];
         dut.rst_int = state[13];
+        dut.decided = state[21:14];
         powered = 1'b1;
     endtask
 
@@ -54,11 +56,16 @@ module encoder_reset_tb;
         end
     endtask
 
-    // one lclk period: rise, then fall half-way
+    // one lclk period: rise, comparators deciding, strobe, then fall half-way
     task automatic lclk_period(input logic [7:0] code_in);
-        t = code_in;
         lclk = 1'b1;
-        #(PERIOD / 2);
+        #(PERIOD / 8);
+        t = code_in;
+        #(PERIOD / 8);
+        strobe = 1'b1;
+        #(PERIOD / 8);
+        strobe = 1'b0;
+        #(PERIOD / 8);
         lclk = 1'b0;
         #(PERIOD / 2);
     endtask
@@ -91,8 +98,11 @@ module encoder_reset_tb;
         expect_reset(1'b1, "in the period of the release");
         for (int period = 2; period <= periods_after; period++) begin
             lclk = 1'b1;
-            #(PERIOD / 4);
+            #(PERIOD / 8);
+            strobe = 1'b1;
+            #(PERIOD / 8);
             expect_reset(period <= 3, $sformatf("early in period %0d after release", period));
+            strobe = 1'b0;
             #(PERIOD / 4);
             lclk = 1'b0;
             #(PERIOD / 2 - 1);

@@ -32,7 +32,7 @@ vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 rclk clk_s clk 50
 
 xgate pdc vdd vddsw 0 powergate
-xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd 0 clockgen
+xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic strobe lclk lrst vddsw vdd 0 clockgen
 xbias pd rst ibias1 ibias2 vcmfb vcmo vdd 0 bias
 xibias2d ibias2 ibias2 vdd vdd sg13_lv_pmos w=3.6u l=1u
 

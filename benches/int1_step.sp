@@ -35,7 +35,7 @@ bclk clk_s 0 v = time < tstretch ? v(clkp) : 0
 rclk clk_s clk 50
 
 xgate pdc vdd vddsw 0 powergate
-xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd 0 clockgen
+xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic strobe lclk lrst vddsw vdd 0 clockgen
 xbias pd rst ibias1 ibias2 vcmfb vcmo vdd 0 bias
 
 * codes 0, 8, 0 and 8 in the stretched phase, changed in mid phi1

@@ -33,7 +33,7 @@ bclk clk_s 0 v = time < tstretch ? v(clkp) : 0
 rclk clk_s clk 50
 
 xgate pdc vdd vddsw 0 powergate
-xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd 0 clockgen
+xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic strobe lclk lrst vddsw vdd 0 clockgen
 xbias pd rst ibias1 ibias2 vcmfb vcmo vdd 0 bias
 xibias1d ibias1 ibias1 vdd vdd sg13_lv_pmos w=14.4u l=2u ng=2
 

@@ -17,32 +17,15 @@ vclk clk_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_source clk 50
 vdem dem_en 0 {vdd}
 
-* time-step markers, connected to nothing: a breakpoint every nanosecond for 24 ns after each clock edge,
-* where phases switch and comparators latch, so that no time step carries a latch across an edge
-vmark0 mark0 0 pulse(0 1 0n 1p 1p 1n {tclk/2})
-rmark0 mark0 0 1k
-vmark1 mark1 0 pulse(0 1 2n 1p 1p 1n {tclk/2})
-rmark1 mark1 0 1k
-vmark2 mark2 0 pulse(0 1 4n 1p 1p 1n {tclk/2})
-rmark2 mark2 0 1k
-vmark3 mark3 0 pulse(0 1 6n 1p 1p 1n {tclk/2})
-rmark3 mark3 0 1k
-vmark4 mark4 0 pulse(0 1 8n 1p 1p 1n {tclk/2})
-rmark4 mark4 0 1k
-vmark5 mark5 0 pulse(0 1 10n 1p 1p 1n {tclk/2})
-rmark5 mark5 0 1k
-vmark6 mark6 0 pulse(0 1 12n 1p 1p 1n {tclk/2})
-rmark6 mark6 0 1k
-vmark7 mark7 0 pulse(0 1 14n 1p 1p 1n {tclk/2})
-rmark7 mark7 0 1k
-vmark8 mark8 0 pulse(0 1 16n 1p 1p 1n {tclk/2})
-rmark8 mark8 0 1k
-vmark9 mark9 0 pulse(0 1 18n 1p 1p 1n {tclk/2})
-rmark9 mark9 0 1k
-vmark10 mark10 0 pulse(0 1 20n 1p 1p 1n {tclk/2})
-rmark10 mark10 0 1k
-vmark11 mark11 0 pulse(0 1 22n 1p 1p 1n {tclk/2})
-rmark11 mark11 0 1k
+* time-step marker, connected to nothing: a breakpoint every nanosecond from 3 ns before each clock edge to
+* 24 ns after it, where phases switch and comparators latch, so that no step carries a latch across an edge
+* and no step longer than 1 ns enters one
+vmark mark 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 192.3125n 0 193.3125n 1 194.3125n 0 195.3125n 0) r=0
+rmark mark 0 1k
 
-xmodulator inp inn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int lclk lrst vddsw vdd 0 modulator
-xlogic lrst vddsw dem_en lclk t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int logic
+* With the bridges and d_cosim in the circuit ngspice lowers trtol from 7 to 1 for every analog node.
+* xtrtol keeps 7, and the markers bound the step at the edges instead.
+.option xtrtol=7
+
+xmodulator inp inn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int lclk strobe lrst vddsw vdd 0 modulator
+xlogic lrst vddsw dem_en lclk strobe t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int logic

@@ -18,6 +18,9 @@ rpd pd_source pd 1k
 .tran 10n {tstop}
 
 .control
+set num_threads=1
+* times to 1e-20 s, so that steps under a femtosecond still print apart
+set numdgt=15
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst_int) i(vvdd)
 run
 show all : as ad

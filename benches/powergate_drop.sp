@@ -15,7 +15,7 @@ vpd pd_src 0 pwl(0 {vdd} {trel-1n} {vdd} {trel} 0)
 rpd pd_src pd 1k
 
 xgate pd vdd vddsw 0 powergate
-xclk clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd_clk 0 clockgen
+xclk clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic strobe lclk lrst vddsw vdd_clk 0 clockgen
 cl_phi1 phi1 0 1p
 cl_phi1b phi1b 0 1p
 cl_phi2 phi2 0 1p

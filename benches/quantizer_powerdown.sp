@@ -18,7 +18,7 @@ vphic phic 0 0
 vv2p v2p 0 {vdd/2}
 vv2n v2n 0 {vdd/2}
 
-xdut v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd vddsw vdd 0 quantizer
+xdut v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd pd vddsw vdd 0 quantizer
 
 .option method=gear reltol=1e-4
 .tran 10n 2u

@@ -41,7 +41,7 @@ vv2n v2n_s 0 pwl(0 {vcmo-vstart/2} {tramp} {vcmo-vstop/2})
 rv2p v2p_s v2p 2k
 rv2n v2n_s v2n 2k
 
-xdut v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd vddsw vdd 0 quantizer
+xdut v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd 0 vddsw vdd 0 quantizer
 
 * logic inputs and 200 um of wire
 ct0 t0 0 25f

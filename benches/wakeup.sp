@@ -18,6 +18,7 @@ rpd pd_source pd 1k
 
 .control
 set num_threads=1
+set numdgt=15
 * output common modes, vcmo, bias sink currents and the fast-start device, then the logic's supply,
 * reset and clock
 save v(xmodulator.v1p) v(xmodulator.v1n) v(xmodulator.v2p) v(xmodulator.v2n) v(xmodulator.vcmo) @n.xmodulator.xbias.xi1.nsg13_lv_nmos[ids] @n.xmodulator.xbias.xi2.nsg13_lv_nmos[ids] @n.xmodulator.xbias.xstart.nsg13_lv_nmos[ids] v(vddsw) v(lrst) v(lclk)

@@ -1,4 +1,4 @@
-.subckt clockgen clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic lclk lrst vddsw vdd vss
+.subckt clockgen clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic strobe lclk lrst vddsw vdd vss
 
 * pin gate, always on
 * each always-on gate has a series device that is off in power-down, so that no lone short device
@@ -93,6 +93,12 @@ xpc_nb pc_mid c1 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xpc_dn phic pcn vss vss sg13_lv_nmos w=1u l=0.13u $ 0.3 pF, about 1 ns edges
 xpc_dp phic pcn vddsw vddsw sg13_lv_pmos w=2u l=0.13u
 xpc_cl phic pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* strobe of the logic's comparator register, phic delayed
+* the comparators decided within 1.7 ns of phic at 1 mV overdrive (slow) against a budget of 10 ns, so the
+* strobe follows phic by 20 ns at slow and still leaves 168 ns before phi2d rises.
+xdly_strobe phic strobe vddsw vss clockgen_delay rlen=180u $ 20.1 ns slow, 15.6 tt, 12.6 fast
+xcl_strobe strobe pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * logic clock, held high in power-down so that the release makes no edge
 xlc_p lclk x2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one logic input and its wire

@@ -1,4 +1,4 @@
-.subckt comparator vp vn tp tn phi1d phi1db phi2 phi2b phi2d phi2db phic q pd vddsw vdd vss
+.subckt comparator vp vn tp tn phi1d phi1db phi2 phi2b phi2d phi2db phic q pd lrstb vddsw vdd vss
 
 * sampling capacitors
 xcs_p topp botp cap_cmim w=3.6u l=3.6u
@@ -12,6 +12,11 @@ xcw_botn botn vss cparasitic c=2f
 * top plates to vddsw in phi2
 xpre_p topp phi2b vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u $ 20f to vdd in 190 ns, little injection
 xpre_n topn phi2b vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u
+* The first phase after a release is phi1, so these precharge the top plates from the power-down
+* clamp while the logic reset holds. From 0 V the pair starts in subthreshold and the first decision
+* crawled for tens of ns.
+xwk_p topp lrstb vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u
+xwk_n topn lrstb vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u
 
 * bottom plates track v2 in phi2d, wells on vdd since v2 stays up in power-down
 xtrk_pn botp phi2d vp vss sg13_lv_nmos w=1u l=0.13u $ tg 177k at 0.54 V slow, tau 4.5 ns with 25f
@@ -22,6 +27,12 @@ xtrk_np botn phi2db vn vdd sg13_lv_pmos w=1u l=0.13u
 * bottom plates to the taps in phi1d
 xtap_p botp phi1d tp vss sg13_lv_nmos w=3u l=0.13u $ 2.5k at 0.38 V slow, holds the plates against the latch kick
 xtap_n botn phi1d tn vss sg13_lv_nmos w=3u l=0.13u
+
+* power-down clamps, plates to vss: vddsw is 0 V there, so the precharge switches see no drop
+xq_tp topp pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq_tn topn pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq_bp botp pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq_bn botn pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * strongarm
 xin_p dip topp tail vss sg13_lv_nmos w=4u l=0.5u $ 2 um2, pair sigma 3.9 mV at the gates

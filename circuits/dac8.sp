@@ -41,6 +41,8 @@ xmp0 bp0 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
 xrn0 bn0 l0 vrefp vss sg13_lv_nmos w={wref} l=0.25u
 xgn0 bn0 h0 vrefn vss sg13_lv_nmos w={wgnd} l=0.13u
 xmn0 bn0 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
+xqp0 bp0 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u ; power-down clamp, the plate has no other dc path
+xqn0 bn0 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unit 1: h1 = d1 and phi2d, l1 = not d1 and phi2d; d1 high puts the p plate on vrefp
 xcp1 top_p bp1 cap_cmim w={side} l={side}
@@ -67,6 +69,8 @@ xmp1 bp1 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
 xrn1 bn1 l1 vrefp vss sg13_lv_nmos w={wref} l=0.25u
 xgn1 bn1 h1 vrefn vss sg13_lv_nmos w={wgnd} l=0.13u
 xmn1 bn1 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
+xqp1 bp1 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqn1 bn1 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unit 2: h2 = d2 and phi2d, l2 = not d2 and phi2d; d2 high puts the p plate on vrefp
 xcp2 top_p bp2 cap_cmim w={side} l={side}
@@ -93,6 +97,8 @@ xmp2 bp2 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
 xrn2 bn2 l2 vrefp vss sg13_lv_nmos w={wref} l=0.25u
 xgn2 bn2 h2 vrefn vss sg13_lv_nmos w={wgnd} l=0.13u
 xmn2 bn2 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
+xqp2 bp2 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqn2 bn2 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unit 3: h3 = d3 and phi2d, l3 = not d3 and phi2d; d3 high puts the p plate on vrefp
 xcp3 top_p bp3 cap_cmim w={side} l={side}
@@ -119,6 +125,8 @@ xmp3 bp3 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
 xrn3 bn3 l3 vrefp vss sg13_lv_nmos w={wref} l=0.25u
 xgn3 bn3 h3 vrefn vss sg13_lv_nmos w={wgnd} l=0.13u
 xmn3 bn3 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
+xqp3 bp3 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqn3 bn3 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unit 4: h4 = d4 and phi2d, l4 = not d4 and phi2d; d4 high puts the p plate on vrefp
 xcp4 top_p bp4 cap_cmim w={side} l={side}
@@ -145,6 +153,8 @@ xmp4 bp4 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
 xrn4 bn4 l4 vrefp vss sg13_lv_nmos w={wref} l=0.25u
 xgn4 bn4 h4 vrefn vss sg13_lv_nmos w={wgnd} l=0.13u
 xmn4 bn4 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
+xqp4 bp4 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqn4 bn4 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unit 5: h5 = d5 and phi2d, l5 = not d5 and phi2d; d5 high puts the p plate on vrefp
 xcp5 top_p bp5 cap_cmim w={side} l={side}
@@ -171,6 +181,8 @@ xmp5 bp5 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
 xrn5 bn5 l5 vrefp vss sg13_lv_nmos w={wref} l=0.25u
 xgn5 bn5 h5 vrefn vss sg13_lv_nmos w={wgnd} l=0.13u
 xmn5 bn5 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
+xqp5 bp5 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqn5 bn5 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unit 6: h6 = d6 and phi2d, l6 = not d6 and phi2d; d6 high puts the p plate on vrefp
 xcp6 top_p bp6 cap_cmim w={side} l={side}
@@ -197,6 +209,8 @@ xmp6 bp6 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
 xrn6 bn6 l6 vrefp vss sg13_lv_nmos w={wref} l=0.25u
 xgn6 bn6 h6 vrefn vss sg13_lv_nmos w={wgnd} l=0.13u
 xmn6 bn6 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
+xqp6 bp6 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqn6 bn6 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unit 7: h7 = d7 and phi2d, l7 = not d7 and phi2d; d7 high puts the p plate on vrefp
 xcp7 top_p bp7 cap_cmim w={side} l={side}
@@ -223,5 +237,7 @@ xmp7 bp7 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
 xrn7 bn7 l7 vrefp vss sg13_lv_nmos w={wref} l=0.25u
 xgn7 bn7 h7 vrefn vss sg13_lv_nmos w={wgnd} l=0.13u
 xmn7 bn7 c vcm vss sg13_lv_nmos w={wcm} l=0.13u
+xqp7 bp7 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqn7 bn7 pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 .ends

@@ -31,6 +31,13 @@ xsip botp phi1d inp vss sg13_lv_nmos w=6u l=0.25u ; 1.5k at 0.5 V slow, l 0.25 f
 xsin botn phi1d inn vss sg13_lv_nmos w=6u l=0.25u
 xsb botp phi2d botn vss sg13_lv_nmos w=4u l=0.13u ; 0.7k at 0.25 V slow
 
+* power-down clamps: every plate gets a dc path, so the operating point converges and each
+* release starts from the same charge
+xqbp botp pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqbn botn pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqtp topp pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqtn topn pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+
 * summing-side switches
 xsvp topp phi1 vcm vss sg13_lv_nmos w=4u l=0.13u ; 0.7k at 0.25 V slow, tau 3 ns with 4 pF
 xsvn topn phi1 vcm vss sg13_lv_nmos w=4u l=0.13u

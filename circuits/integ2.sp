@@ -51,6 +51,13 @@ xsinp botn phi1db inn vdd sg13_lv_pmos w=2u l=0.25u
 xsbn botp phi2d botn vss sg13_lv_nmos w=2u l=0.25u
 xsbp botp phi2db botn vdd sg13_lv_pmos w=2u l=0.25u
 
+* power-down clamps: every plate gets a dc path, so the operating point converges and each
+* release starts from the same charge
+xqbp botp pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqbn botn pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqtp topp pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xqtn topn pd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+
 * summing-side switches
 xsvp topp phi1 vcm vss sg13_lv_nmos w=1u l=0.13u ; 2.7k at 0.25 V slow, tau 1.6 ns with 600 fF
 xsvn topn phi1 vcm vss sg13_lv_nmos w=1u l=0.13u

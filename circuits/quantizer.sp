@@ -1,4 +1,4 @@
-.subckt quantizer v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd vddsw vdd vss
+.subckt quantizer v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd lrst vddsw vdd vss
 
 * reference ladder, 16 segments of 2.5 kohm
 xr0 vrefn tap1 vss rppd w=1u l=9.35u b=0 $ 260 ohm/sq, 9.6 sq with the heads, 40k across 0.5 V
@@ -28,15 +28,19 @@ xcd10 tap10 vss cap_cmim w=25.8u l=25.8u
 xcd11 tap11 vss cap_cmim w=25.8u l=25.8u
 xcd12 tap12 vss cap_cmim w=25.8u l=25.8u
 
+* logic reset inverted on vdd, low from power-down until vddsw is up
+xlrb_n lrstb lrst vss vss sg13_lv_nmos w=0.3u l=0.13u
+xlrb_p lrstb lrst vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ off in power-down, minimum for leakage
+
 * comparator k sees taps k+5 and 12-k, threshold (2k-7) x 31.25 mV
-xcmp0 v2p v2n tap5 tap12 phi1d phi1db phi2 phi2b phi2d phi2db phic t0 pd vddsw vdd vss comparator
-xcmp1 v2p v2n tap6 tap11 phi1d phi1db phi2 phi2b phi2d phi2db phic t1 pd vddsw vdd vss comparator
-xcmp2 v2p v2n tap7 tap10 phi1d phi1db phi2 phi2b phi2d phi2db phic t2 pd vddsw vdd vss comparator
-xcmp3 v2p v2n tap8 tap9 phi1d phi1db phi2 phi2b phi2d phi2db phic t3 pd vddsw vdd vss comparator
-xcmp4 v2p v2n tap9 tap8 phi1d phi1db phi2 phi2b phi2d phi2db phic t4 pd vddsw vdd vss comparator
-xcmp5 v2p v2n tap10 tap7 phi1d phi1db phi2 phi2b phi2d phi2db phic t5 pd vddsw vdd vss comparator
-xcmp6 v2p v2n tap11 tap6 phi1d phi1db phi2 phi2b phi2d phi2db phic t6 pd vddsw vdd vss comparator
-xcmp7 v2p v2n tap12 tap5 phi1d phi1db phi2 phi2b phi2d phi2db phic t7 pd vddsw vdd vss comparator
+xcmp0 v2p v2n tap5 tap12 phi1d phi1db phi2 phi2b phi2d phi2db phic t0 pd lrstb vddsw vdd vss comparator
+xcmp1 v2p v2n tap6 tap11 phi1d phi1db phi2 phi2b phi2d phi2db phic t1 pd lrstb vddsw vdd vss comparator
+xcmp2 v2p v2n tap7 tap10 phi1d phi1db phi2 phi2b phi2d phi2db phic t2 pd lrstb vddsw vdd vss comparator
+xcmp3 v2p v2n tap8 tap9 phi1d phi1db phi2 phi2b phi2d phi2db phic t3 pd lrstb vddsw vdd vss comparator
+xcmp4 v2p v2n tap9 tap8 phi1d phi1db phi2 phi2b phi2d phi2db phic t4 pd lrstb vddsw vdd vss comparator
+xcmp5 v2p v2n tap10 tap7 phi1d phi1db phi2 phi2b phi2d phi2db phic t5 pd lrstb vddsw vdd vss comparator
+xcmp6 v2p v2n tap11 tap6 phi1d phi1db phi2 phi2b phi2d phi2db phic t6 pd lrstb vddsw vdd vss comparator
+xcmp7 v2p v2n tap12 tap5 phi1d phi1db phi2 phi2b phi2d phi2db phic t7 pd lrstb vddsw vdd vss comparator
 
 * wiring, 0.1 fF/um
 * ladder to comparators, 100 um a tap

@@ -253,6 +253,32 @@ No operating point for some mismatch draws at slow
    now ramps from 0 V over 2 ns, so the operating point is taken with every node at 0 V, and all five samples ran
    (5.34 mV rms, signoff sim at slow, schematic).
 
+First decision after a release
+   The power-down clamps hold the comparator top plates at 0 V, and the first phase after a release is phi1, so
+   the first decision started with the input pair's gates at 0.2 to 0.3 V after the bottom plates swung to the
+   taps. The pair sat in subthreshold and the latch crawled: 37 ns after the CLK rise comparators 3 and 4 were
+   still 2 mV apart on their latch nodes, and the whole-circuit run stopped there with a time step too small
+   (+0.9 FS at slow, a signoff sim run of a copy of the bench deck, schematic with the extracted integ1). Before
+   the clamps these plates floated and the failed operating point left them wherever the transient operating
+   point put them. Two PMOS per comparator now pull the top plates to VDDSW while the logic reset lrst holds
+   after a release (lrstb from one inverter on VDD in the quantizer), so the first decision starts from the
+   precharged level with the threshold as its only input. With it the four runs at fast passed the first clock,
+   where all four had stopped before.
+
+Comparator offset on its own taps
+   comparator_offset put all eight comparators on the middle taps with one rising ramp, so it missed the kick of
+   the end taps and folded any hysteresis into the offset. Each comparator now sits on its own taps of a ladder
+   built as the quantizer's, and is ramped up and then down about its own threshold. The offset is the mid-point
+   of the two trips less the nominal threshold and the hysteresis their difference. Comparators k and 7 - k share
+   both taps, so comparators 0 to 3 ramp while 4 to 7 take their partners' inputs, and then the halves swap. At
+   nominal the offsets run from +7.2 to -6.6 mV at tt and up to 11.6 mV at slow, the tap-kick gain error above.
+   The hysteresis is under half a step (1.25 mV) everywhere and reads as that. With mismatch the spread of each
+   comparator's offset over five samples is 3.0 to 7.6 mV for six of the eight, but comparator 7 reads 9.6, 9.6
+   and 10.9 mV at tt, slow and fast and comparator 4 reads 8.05 mV at fast, against the 8 mV row (signoff sim of
+   comparator_offset at each corner, 5 samples, schematic). The former one-tap bench gave 5.1 mV rms over all
+   eight. Five samples give each spread to about 35%, so the worst of eight reads high, but the misses stand in
+   signoff/pending until the comparator is resized or more samples show otherwise.
+
 Logic
 -----
 
@@ -280,11 +306,19 @@ Encoder outputs lost in d_cosim
    that point is written straight to the outputs, and each such write sets the changed flag of the outputs that it
    moves and clears it on the others, so a second queued change cancels the first one's events, which are never
    sent again. Any delay therefore loses events from edges closer than about the delay: the encoder_events deck
-   (signoff sim at tt) lost 85 of 398 clocks with delay = 1 ns and 20 with 10 ps. The model now exports registered state only, which
-   changes on lclk, lrst and VDDSW edges alone, and the swappers are netlisted in benches/logic.sp as d_lut
-   multiplexers of 0.3 ns a level with equal rise and fall, which keep every event. encoder_events counts no
-   mismatched clock at any corner, also with a 20 ps edge spread in which 116 clocks hold edge pairs under 1 ps
-   apart. The swapper equations now stand in both the RTL and logic.sp, and matched at 235 points in one check.
+   (signoff sim at tt) lost 85 of 398 clocks with delay = 1 ns and 20 with 10 ps. The model then exported registered state only,
+   and the swappers were netlisted in benches/logic.sp as d_lut multiplexers with the RTL's equations copied
+   there, so the combinational half of the encoder in the loop was not the SystemVerilog. The RTL now registers
+   t[7:0] on the rise of a strobe from clockgen and the tree works on that register, so every output of d_cosim
+   moves on one edge of strobe, lclk, lrst or the supply, nanoseconds apart, and the copy is gone. The strobe is
+   phic through another rppd and cap_cmim delay, 20.1, 15.6 and 12.6 ns at slow, tt and fast, while the
+   comparators decided within 1.7 ns of phic at 1 mV at slow. From the strobe to the last d edge takes under
+   0.6 ns, so d settles 32.5 ns after phi1 rises at slow and 167 ns before phi2d (a scratch loop of powergate,
+   clockgen and quantizer, and copies of the wakeup deck with d and t saved, signoff sim at each corner).
+   encoder_events with the strobe inside the edge spread lost 247 of 398 clocks, and with it after the spread
+   none at any corner. ngspice prints "XSPICE time is behind vtime" at each lclk rise (38 times in the wakeup run
+   at tt), because d_cosim cuts the step to just after the event and the retry can land before it. The output
+   stays posted for the 10 ps delay, and the saved records show no conservation miss.
 
 Wake-up time one sample early
    ready_us was the last sample outside the band. It is now the first sample in band after the last exit
@@ -388,6 +422,21 @@ Time points of the whole-circuit run
    period. The cost is therefore the edges themselves, at about 20 ms a point for the 996 MOS devices, and no
    solver option tried halves it.
 
+Floating plates in power-down
+   Every whole-circuit run started from a failed operating point. Dynamic and true gmin stepping and source
+   stepping failed with singular matrices at nodes that float in power-down, and ngspice fell back to a transient
+   operating point (signoff sim of powerdown at fast, commit 4276006 with the extracted integ1). The plates of
+   Cs1 and Cs2, every DAC unit's bottom plates and the comparator plates touch only capacitors and off switches
+   there. Each now has a minimum NMOS clamp gated by the PD pin: the integrator and DAC plates go to VCM, where
+   phi1 puts them anyway, and the comparator plates to VSS, because VDDSW is 0 V in power-down and a clamp to VDD
+   would forward-bias the precharge devices' wells. The operating point then converges in dynamic gmin stepping at
+   tt, slow and fast, without source stepping or a transient operating point (an .op deck of the whole circuit in
+   power-down through signoff sim, each corner). The direct Newton iteration from all-zero node voltages still
+   fails before the gmin stepping, because at that initial guess the PD pin is at 0 V too and the clamps are off.
+   A .nodeset of the supply and PD pins did not change that. The modulator and wakeup benches now fail when
+   the log shows source stepping failed or a transient operating point. The clamps add 20 devices to integ1,
+   which still passes DRC and LVS (signoff run of signoff/integ1.toml).
+
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
    stalled with them and completed with L = 2 um devices or with MIM capacitors, while the run of all
@@ -469,10 +518,16 @@ Tracking error on the extraction
 
 DAC1 units on the extraction
    dac1_unit_sigma read 1.28% on the extracted integ1 against 0.071% on the schematic (5 samples at tt, .ci/run
-   of commit e6b13ca). The wiring capacitance of each drawn unit differs, so the figure now holds a systematic
-   spread beside the kit's mismatch. This has not been separated by a run yet.
+   of commit e6b13ca). The bench read each p unit on sump alone while the n plates of the other seven units stayed
+   on the driven reference and added their coupling to sump, so every unit read high by the same few fF and the
+   spread held the wiring of the others. Each unit is now taken as its differential weight, the change of sump's
+   charge less that of sumn's against the all-zero code. On the extraction the eight weights spread 0.337% with
+   mismatch off and 0.349% with the kit's matching (signoff sim of dac1_units at tt, nominal and 5 samples),
+   against 0.588% for the single-ended reading of the same extraction. The remaining spread is the drawn wiring,
+   which the hand-drawn integ1 must bring under 0.1%.
 
 Fast sine run on the extraction
    In the .ci/run of commit e6b13ca the sine run at fast ended, but the bench's reader refused its record
-   because the time did not increase, so function and code_conservation have no value at fast. The record and
-   the reader have not been examined yet.
+   because the time did not increase. The record held four samples at 33.207125 us with equal printed times:
+   wrdata printed nine significant digits, so steps under 0.1 ps printed as one time. The benches now set numdgt to 15, and the reader keeps the last of equal times and
+   fails only on a time that goes back.

@@ -12,6 +12,10 @@ were run again with the phases swapped, and the whole circuit was run with DC in
 recorded events. Those runs were made outside the project, and their figures are schematic simulations at the
 corner named.
 
+Findings 17 to 24 came from a review of the drawn first integrator. Its netlists, layout script and extraction
+were read, dac1_units was run again with mismatch off, and copies of the whole-circuit deck were run with other
+inputs and time-step settings. Those runs were made outside the project on the extracted integ1.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -161,3 +165,72 @@ corner named.
      - Rows code_conservation (the sine run at every corner), code_conservation_dc_pos and _neg (the 0.9 FS runs),
        and encoder_events (the logic alone with seeded edges under 1 ps apart). The deck lost 85 of 398 clocks with
        the former model and loses none now (signoff sim, every corner).
+   * - 17
+     - Every whole-circuit run starts from a failed operating point. gmin and source stepping fail with singular
+       matrices at nodes that float in power-down (the Cs1 bottom plates, a ladder tap, the node between the topp
+       and sump switch fingers of the extraction), and ngspice falls back to a transient operating point, which
+       can leave latches undecided. The time-step stops seen so far all fall in the first clocks after release.
+     - serious
+     - Clamp every capacitor plate to a DC level in power-down, fail the bench on a failed operating point, and
+       then mend the collapse at its cause.
+     - The modulator and wakeup benches fail when the log shows source stepping failed or a transient operating
+       point. Rows full_scale_pos and _neg (0.9 FS, within 1% FS) and over_range_pos and _neg (1.1 FS, at least
+       0.99 FS of the input's sign), slow and fast, 48 clocks after release, with code_conservation_dc_* rows.
+   * - 18
+     - The whole-circuit run costs about 1,300 time points a clock, 90% of it in device evaluation, and CI took
+       5,848 s of the 7,200 s allowed before the model. A cheaper marker form with xtrtol = 7 (about 480 points a
+       clock) failed the -0.9 FS run at fast and stopped the +1.1 FS run at slow, and at fast the landed deck's
+       record held equal printed times, which its reader refused.
+     - serious
+     - Adopt the cheapest time stepping that holds every DC case and the sine at every corner, print times to
+       1e-20 s, and keep the last of equal times in the reader.
+     - make benchmark; the CI time of a clean clone; the trials in the design notes (Time stepping from a
+       converged operating point). The reader's tests cover repeated and backward times.
+   * - 19
+     - The swappers run as XSPICE d_lut tables with the RTL's equations copied into the bench netlist, checked at
+       235 points, so the combinational half of the encoder in the loop is not the SystemVerilog.
+     - serious
+     - The RTL registers t[7:0] on a strobe from clockgen after the slowest comparator has decided, so every
+       d_cosim output changes on one edge, and the copy goes.
+     - Rows code_conservation and code_conservation_dc_* (whole circuit) and encoder_events (the logic alone)
+       at every corner, with the RTL whole in d_cosim.
+   * - 20
+     - dac1_units reads each p unit single-ended on sump while the other units' n plates stay on the reference,
+       so every unit reads about 5 fF high and the spread holds the wiring of the others (1.26% with mismatch off,
+       against the kit's 0.0775% for a 12.91 um unit).
+     - serious
+     - Take each unit as its differential weight against the all-zero code, and print the extraction's spread
+       and the spread with the kit's matching apart.
+     - Stretch rows dac1_unit_sigma_extracted and dac1_unit_sigma, with the post script's tests on known weights.
+   * - 21
+     - integ1 is drawn by a placer and channel router from the netlists (0.208 mm2). DAC1 bottom-plate leads couple
+       unequally to the top plates that are reset every phi1, so the differential unit weights spread 0.40% with
+       mismatch off. The centroid holds in one axis, Cint1 stands beside the array and the summing nodes carry 84
+       and 52 fF to ground.
+     - serious
+     - Draw integ1 by hand: two-axis common centroid, equal bottom-plate leads shielded from the top plates, Cint1
+       around the array, mirror-symmetric summing nodes.
+     - Not yet built: listed in signoff/pending (integ1_hand_layout) until the hand-drawn integ1 and its rows on
+       the unit weights and summing nodes come.
+   * - 22
+     - OTA1's gain over the swing is 53.2 dB at ff, 1.08 V, 85 C and 58.3 dB at ss, 1.08 V, 85 C against 60 dB,
+       and neither crossing is among CI's corners.
+     - serious
+     - Mend the output window at low supply and run the swing rows at vdd 1.08 and 1.32 V and -40 and 85 C at
+       every corner.
+     - Not yet mended: listed in signoff/pending (crossings).
+   * - 23
+     - comparator_offset puts every comparator on the zero-threshold taps with a one-way ramp, so the end taps'
+       kickback and any hysteresis are not seen.
+     - minor
+     - Each comparator on its own taps, ramped both ways, with the offset as the mid-point and the hysteresis
+       printed.
+     - Rows comparator_offset0 to comparator_offset7 (spread over 5 samples of each comparator, 8 mV, every
+       corner), with the post script's tests on known trips.
+   * - 24
+     - OTA1's input noise is 8.5 uV rms, and the input pair's gate capacitance makes its gain to the modulator
+       input 3.6, about 31 uV against the 14 uV of the noise budget: enough for 72 dB, not for the 78 dB stretch
+       row.
+     - minor
+     - Recorded. The model carries it.
+     - Listed in signoff/pending (ota1_noise). Rows sndr and sndr_stretch come with the model.

@@ -33,6 +33,7 @@ endmodule
 
 module weldsm_logic (
     input  logic       lclk,
+    input  logic       strobe,
     input  logic       reset,
     input  logic       dem_en,
     input  logic [7:0] t,
@@ -40,13 +41,23 @@ module weldsm_logic (
     output logic [3:0] code,
     output logic       rst_int
 );
+    logic [7:0] decided;
     logic [3:0] half_upper, half_lower;
     logic [1:0] quarter [4];
     logic [1:0] release_count;
 
+    // the comparators decide at different instants, so the tree works on their outputs taken at one
+    // strobe after the slowest, and d moves only on a strobe or lclk edge
+    always_ff @(posedge strobe or posedge reset) begin
+        if (reset)
+            decided <= 8'd0;
+        else
+            decided <= t;
+    end
+
     // encoder tree: 8 -> 2 x 4 -> 4 x 2 -> 8 x 1
     weldsm_switching_block #(.WIDTH(8)) layer3 (
-        .lclk, .reset, .dem_en, .x(t), .upper(half_upper), .lower(half_lower));
+        .lclk, .reset, .dem_en, .x(decided), .upper(half_upper), .lower(half_lower));
 
     weldsm_switching_block #(.WIDTH(4)) layer2_upper (
         .lclk, .reset, .dem_en, .x(half_upper), .upper(quarter[0]), .lower(quarter[1]));
@@ -63,7 +74,8 @@ module weldsm_logic (
         if (reset)
             code <= 4'd0;
         else
-            code <= 4'(t[0]) + 4'(t[1]) + 4'(t[2]) + 4'(t[3]) + 4'(t[4]) + 4'(t[5]) + 4'(t[6]) + 4'(t[7]);
+            code <= 4'(decided[0]) + 4'(decided[1]) + 4'(decided[2]) + 4'(decided[3])
+                  + 4'(decided[4]) + 4'(decided[5]) + 4'(decided[6]) + 4'(decided[7]);
     end
 
     // wake-up: rst_int falls at the third lclk rise after release

@@ -85,7 +85,7 @@ def test_dc_error_of_a_stuck_code():
 
 
 def test_dc_record_too_short_fails():
-    parameters = dict(PARAMETERS, level=0.9, tstop=60 * PERIOD)
+    parameters = dict(PARAMETERS, level=0.9, tstop=50 * PERIOD)
     with pytest.raises(ValueError):
         modulator_bench.measure_dc(record(dc_levels(0.9)), parameters, VDD)
 
@@ -194,3 +194,35 @@ def test_compose_reads_includes_from_their_own_folders(tmp_path, monkeypatch):
     assert lines[:3] == ["* title", ".include /h.spice", ".include /n.spice"]
     assert ".subckt top a" in lines and "x1 n top" in lines and ".tran 1n 2n" in lines
     assert not any(line.startswith(".include ../") or line == ".include shared.sp" for line in lines)
+
+
+def test_table_keeps_the_last_of_equal_times_and_refuses_time_going_back(tmp_path):
+    repeated = tmp_path / "repeated.data"
+    repeated.write_text("0 1 0 5\n1e-9 2 1e-9 6\n1e-9 3 1e-9 7\n2e-9 4 2e-9 8\n")
+    columns = spice_data.table(repeated, ["a", "b"])
+    assert list(columns["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(columns["a"]) == [1.0, 3.0, 4.0]
+    assert list(columns["b"]) == [5.0, 7.0, 8.0]
+    backwards = tmp_path / "backwards.data"
+    backwards.write_text("0 1 0 5\n2e-9 2 2e-9 6\n1e-9 3 1e-9 7\n")
+    with pytest.raises(ValueError):
+        spice_data.table(backwards, ["a", "b"])
+
+
+def test_failed_operating_point_is_found_in_a_log():
+    failed = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+              "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n")
+    assert spice_data.operating_point_failed(failed)
+    assert spice_data.operating_point_failed("Note: Transient op started\nNote: Transient op finished successfully\n")
+    stepped = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert not spice_data.operating_point_failed(stepped)
+    assert not spice_data.operating_point_failed("Initial Transient Solution\n")
+
+
+@pytest.mark.parametrize("level", [1.1, -1.1])
+def test_over_range_reads_full_scale_of_its_own_sign(level):
+    figures, _ = modulator_bench.measure_dc(record(lambda k: 8 if level > 0 else 0), dict(PARAMETERS, level=level), VDD)
+    assert figures["dc_same_sign_fs"] == pytest.approx(1.0)
+    folded, _ = modulator_bench.measure_dc(record(lambda k: 0 if level > 0 else 8), dict(PARAMETERS, level=level), VDD)
+    assert folded["dc_same_sign_fs"] == pytest.approx(-1.0)

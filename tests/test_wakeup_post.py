@@ -84,3 +84,13 @@ def test_reset_low_at_release_fails():
     columns["lrst"] = np.where(columns["time"] < RELEASE - 100e-9, VDD, 0.0)
     with pytest.raises(ValueError):
         wakeup_post.measure(columns, PARAMETERS, VDD)
+
+
+def test_a_failed_or_missing_operating_point_stops_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit, match="missing"):
+        wakeup_post.main()
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(SystemExit, match="operating point"):
+        wakeup_post.main()

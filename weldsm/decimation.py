@@ -4,6 +4,8 @@ import numpy as np
 
 RATIO = 16
 DROPPED = 3
+# outputs whose filter still reaches back before the first sample
+PARTIAL = 2
 
 
 def sinc3(samples, ratio=RATIO):

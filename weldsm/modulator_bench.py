@@ -21,7 +21,7 @@ THRESHOLDS = [f"t{k}" for k in range(8)]
 VECTORS = BITS + THRESHOLDS + ["rst_int", "idd"]
 FULL_SCALE = 0.5
 DELAY_CLOCKS = 2
-DC_CLOCKS = 64
+DC_CLOCKS = 48
 
 
 def inline(text, folder):
@@ -33,10 +33,10 @@ def inline(text, folder):
     return re.sub(r"(?im)^\.include\s+(\S+)\s*$", read, text.replace("$ROOT", str(ROOT)))
 
 
-def compose(deck_text, header, netlist):
+def compose(deck_text, header, netlist, folder=None):
     """The deck with signoff's models and cells ahead of its own text."""
     title, _, rest = deck_text.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{inline(rest, DECK.parent)}"
+    return f"{title}\n.include {header}\n.include {netlist}\n{inline(rest, folder or DECK.parent)}"
 
 
 def output_levels(columns, times, vdd, bits=BITS):
@@ -86,20 +86,23 @@ def measure(columns, parameters, vdd):
 
 
 def measure_dc(columns, parameters, vdd):
-    """Error of the decimated mean against a dc input, both in full scale, over the first DC_CLOCKS after release."""
+    """Error of the decimated mean against a dc input, both in full scale, over the first DC_CLOCKS after release.
+
+    Every decimated output whose filter lies wholly within those clocks counts."""
     period, stop = parameters["tclk"], parameters["tstop"]
     _, starts = clock_starts(columns, period, stop, vdd)
     if len(starts) < DC_CLOCKS:
         raise ValueError(f"the record holds {len(starts)} clocks after release, not {DC_CLOCKS}")
     times = starts[:DC_CLOCKS] + 0.75 * period
     output = (output_levels(columns, times, vdd) - 4) / 4
-    decimated = decimation.sinc3(output)[decimation.DROPPED:]
+    decimated = decimation.sinc3(output)[decimation.PARTIAL:]
     if not len(decimated):
-        raise ValueError(f"{DC_CLOCKS} clocks leave no decimated output after the first {decimation.DROPPED}")
+        raise ValueError(f"{DC_CLOCKS} clocks leave no decimated output with a full filter")
     mean = float(np.mean(decimated))
     figures = {
         "dc_mean_fs": mean,
         "dc_error_pct": 100 * abs(mean - parameters["level"]),
+        "dc_same_sign_fs": mean * np.sign(parameters["level"]),
         "conservation_misses": conservation_misses(columns, times, vdd),
     }
     return figures, output
@@ -116,13 +119,15 @@ def with_level(deck_text, level):
 def main():
     options = argparse.ArgumentParser(description=__doc__)
     options.add_argument("--dc", type=float, help="convert this dc level (full scale) in place of the sine")
+    options.add_argument("--deck", type=Path, help="another deck of the same form, for time-step trials")
     arguments = options.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     dc = arguments.dc is not None
-    deck_text = with_level(DC_DECK.read_text(), arguments.dc) if dc else DECK.read_text()
+    source = arguments.deck or (DC_DECK if dc else DECK)
+    deck_text = with_level(source.read_text(), arguments.dc) if dc else source.read_text()
     deck = folder / "modulator.run.sp"
-    deck.write_text(compose(deck_text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    deck.write_text(compose(deck_text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], source.resolve().parent))
     (folder / "modulator.data").unlink(missing_ok=True)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -134,6 +139,8 @@ def main():
     problems = spice_data.errors(log) + [f"exit code {done.returncode}"] * bool(done.returncode)
     if problems:
         sys.exit(f"ngspice failed on the modulator: {problems[0]}; see {folder}/modulator.log")
+    if spice_data.operating_point_failed(log):
+        sys.exit(f"the operating point did not converge and ngspice fell back to a transient one; see {folder}/modulator.log")
 
     # the kit's wrappers compute junction areas only where the schematic leaves them unset
     areas = spice_data.junction_areas(log)

@@ -44,13 +44,21 @@ def table(path, names):
         if not np.array_equal(data[:, 2 * index], data[:, 0]):
             raise ValueError(f"{path}: the time column of {name} differs from the first")
         columns[name] = data[:, 2 * index + 1]
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return columns
+    # steps under the printed precision repeat a time, and the last sample at that time is kept
+    step = np.diff(columns["time"])
+    if np.any(step < 0):
+        raise ValueError(f"{path}: time goes back at row {int(np.flatnonzero(step < 0)[0]) + 2}")
+    kept = np.append(step > 0, True)
+    return {name: values[kept] for name, values in columns.items()}
 
 
 def errors(log_text):
     return [match.group(0).strip() for match in ERRORS.finditer(log_text)]
+
+
+def operating_point_failed(log_text):
+    """True where every stepping method failed and ngspice fell back to a transient operating point."""
+    return bool(re.search(r"(?im)^\s*(warning: )?source stepping failed|^\s*note: transient op started", log_text))
 
 
 def junction_areas(log_text):

@@ -88,6 +88,11 @@ def measure(columns, parameters, vdd):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"{log} is missing, so the operating point can't be checked")
+    if spice_data.operating_point_failed(log.read_text(errors="replace")):
+        raise SystemExit(f"the operating point did not converge and ngspice fell back to a transient one; see {log}")
     columns = spice_data.table(folder / "wakeup.data", VECTORS)
     figures, ready = measure(columns, spice_data.parameters(DECK.read_text()), float(os.environ["SIGNOFF_VDD"]))
     for name, value in ready.items():
