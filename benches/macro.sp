@@ -23,9 +23,5 @@ vdem dem_en 0 {vdd}
 vmark mark 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 192.3125n 0 193.3125n 1 194.3125n 0 195.3125n 0) r=0
 rmark mark 0 1k
 
-* With the bridges and d_cosim in the circuit ngspice lowers trtol from 7 to 1 for every analog node.
-* xtrtol keeps 7, and the markers bound the step at the edges instead.
-.option xtrtol=7
-
 xmodulator inp inn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int lclk strobe lrst vddsw vdd 0 modulator
 xlogic lrst vddsw dem_en lclk strobe t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 d4 d5 d6 d7 rst_int logic

@@ -437,6 +437,43 @@ Floating plates in power-down
    the log shows source stepping failed or a transient operating point. The clamps add 20 devices to integ1,
    which still passes DRC and LVS (signoff run of signoff/integ1.toml).
 
+Time stepping from a converged operating point
+   With the plates clamped, every lever was tried again on 48 clocks after release with DC inputs of +0.9, -0.9,
+   +1.1 and -1.1 FS at slow and fast. The runs were signoff sim runs of copies of the bench decks (logic with the
+   former d_lut swappers, extracted integ1), with up to 16 simulations sharing the 8 cores, so the CPU times are
+   high against a quiet machine. A stop depends on the whole step history: in a copy of the deck that stopped at
+   fast, several single changes (trtol 1, chgtol 1e-16, maxord 1, reltol 1e-4, abstol 1e-10, trap) each ran past
+   the stop once, while the same deck with the landed pulse markers stopped there too. So only whole sets of runs
+   are counted below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 60
+
+      * - Lever
+        - Outcome
+      * - one PWL marker with corners every 1 ns for 24 ns after each clock edge, xtrtol 7
+        - all four runs at fast stopped at 0.78155 us, 0.3 ns into the first CLK rise after release; three of
+          four at slow stopped 22 ns after a CLK rise, at 1.97, 4.71 and 7.05 us
+      * - the same with chgtol 1e-16
+        - +0.9 FS at slow stopped at 0.818 us, 37 ns into the first decision after release, which crawled (see
+          First decision after a release); the comparators now precharge at wake-up
+      * - the same with the wake-up precharge
+        - the four runs at fast passed the first clock, but +0.9 and +1.1 FS at slow stopped at 4.6875 and
+          8.2031 us, exactly at a CLK rise, after a 10 ns step through the quiet end of phi2
+      * - breakpoints also 3, 2 and 1 ns before each edge, chgtol 1e-16
+        - a copy ran past the stop at 4.6875 us, but the slow runs took over 28 CPU minutes each for fewer than
+          53 clocks, so they were ended
+      * - the same with chgtol 1e-15
+        - -1.1 FS at slow stopped at 0.5349 us, while VDDSW rose after release
+      * - the same with the default chgtol (adopted)
+        - held all four inputs at slow, 453 to 471 points a clock and 924 to 955 CPU s a run, decimated means
+          0.8989, -0.8994, +1.000 and -1.000 FS, no conservation miss
+
+   The adopted form (benches/macro.sp) puts a breakpoint every nanosecond from 3 ns before each clock edge to
+   24 ns after it, so no step longer than 1 ns enters an edge and no step carries a latch across one, and keeps
+   trtol at 7 with xtrtol. The former pulse markers cost about 1,300 points a clock.
+
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
    stalled with them and completed with L = 2 um devices or with MIM capacitors, while the run of all

@@ -56,10 +56,10 @@ def record(trips, halves=True):
     return columns
 
 
-def write(columns, path):
+def write(columns, path, header=""):
     names = comparator_offset_post.VECTORS
     data = np.column_stack([column for name in names for column in (columns["time"], columns[name])])
-    np.savetxt(path, data, fmt="%.9e")
+    np.savetxt(path, data, fmt="%.9e", header=header)
 
 
 def run_main(folder):
@@ -158,3 +158,7 @@ def test_record_cut_before_the_falling_ramp_fails():
     columns = {name: values[:120] for name, values in record(TRIPS).items()}
     with pytest.raises(ValueError):
         comparator_offset_post.measure(columns, PARAMETERS, VDD)
+
+
+if __name__ == "__main__":
+    write(record(TRIPS), CASES / "comparator_offset.data", header="written by PYTHONPATH=. python3 tests/test_comparator_offset_post.py")

@@ -15,7 +15,8 @@ def read(path):
     """The frequency and {vector: complex value} of a one-point wrdata table written with wr_singlescale and
     wr_vecnames, where a complex vector takes two columns under the same name."""
     try:
-        lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+        lines = [line.split() for line in Path(path).read_text().split("\n")
+                 if line.strip() and not line.lstrip().startswith("#")]
     except OSError as error:
         raise ValueError(f"{path} can't be read: {error}") from None
     if len(lines) != 2:
