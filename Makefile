@@ -3,7 +3,7 @@ BUILD := build
 LOGIC_SEED ?= 1
 OUT ?= $(BUILD)/encoder_reset
 
-.PHONY: all setup tables logic layout layout-png encoder-reset sim benchmark crossings test clean
+.PHONY: all setup tables logic layout layout-png encoder-reset sim benchmark fullscale crossings test clean
 
 all: tables logic layout
 
@@ -57,6 +57,19 @@ benchmark: setup all
 		|| { cat $(BUILD)/benchmark.log; exit 1; }
 	test $$(wc -l < $(BUILD)/benchmark.txt) -eq 3 || { cat $(BUILD)/benchmark.log; exit 1; }
 	cat $(BUILD)/benchmark.txt
+
+# the whole circuit holding dc inputs of +-0.9 and +-1.1 FS at slow and fast, outside CI for its run time
+FULLSCALE_RUNS := $(foreach level,p09 n09 p11 n11,$(foreach corner,slow fast,modulator_dc_$(level):$(corner)))
+
+fullscale: setup all
+	rm -rf $(BUILD)/fullscale && mkdir -p $(BUILD)/fullscale
+	for run in $(FULLSCALE_RUNS); do \
+		bench=$${run%:*}; corner=$${run#*:}; \
+		signoff sim signoff/fullscale/fullscale.toml $$bench --corner $$corner -j 1 --out $(BUILD)/fullscale/$$bench-$$corner \
+			> $(BUILD)/fullscale/$$bench-$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^row " $(BUILD)/fullscale/*.log | tee $(BUILD)/fullscale/rows.txt
+	test $$(grep -c ", met " $(BUILD)/fullscale/rows.txt) -eq 16
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 crossings: setup all

@@ -14,6 +14,9 @@ rinn inn_source inn 1k
 vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
 rpd pd_source pd 1k
 
+* With the bridges and d_cosim in the circuit ngspice lowers trtol from 7 to 1 for every analog node.
+* xtrtol keeps 7 here, which halves the cost of the run, and the markers bound the step at the edges.
+.option xtrtol=7
 .option method=gear reltol=1e-3 klu
 .tran 10n {tstop}
 

@@ -466,13 +466,25 @@ Time stepping from a converged operating point
           53 clocks, so they were ended
       * - the same with chgtol 1e-15
         - -1.1 FS at slow stopped at 0.5349 us, while VDDSW rose after release
-      * - the same with the default chgtol (adopted)
+      * - the same with the default chgtol (adopted for the sine and DC runs)
         - held all four inputs at slow, 453 to 471 points a clock and 924 to 955 CPU s a run, decimated means
-          0.8989, -0.8994, +1.000 and -1.000 FS, no conservation miss
+          0.8989, -0.8994, +1.000 and -1.000 FS, no conservation miss; in a .ci/run of commit 613a098 (the final
+          circuit, stopped by hand) the sine at fast stopped at 18.761 us and the wakeup run at fast at 11.340 us,
+          each 11.4 ns after a CLK rise while the comparators regenerate, where the wakeup runs at tt and slow
+          passed
+      * - the same with trtol 1, xtrtol unset (adopted for the wakeup runs)
+        - in the .ci/run of commit e20dd25 the wakeup runs held at every corner with the figures of before, and
+          +0.9 FS at fast gave 0.205% FS with no conservation miss, but at 811 points a clock and 1,832 CPU s,
+          twice the cost; +0.9 FS at slow stopped at 0.536 us as VDDSW rose, +1.1 FS at fast and the sine at
+          fast (10.168 us, 11.6 ns after a CLK rise) stopped too, and the sines at tt and slow had taken 71 CPU
+          minutes without ending when the run was stopped for time
 
-   The adopted form (benches/macro.sp) puts a breakpoint every nanosecond from 3 ns before each clock edge to
-   24 ns after it, so no step longer than 1 ns enters an edge and no step carries a latch across one, and keeps
-   trtol at 7 with xtrtol. The former pulse markers cost about 1,300 points a clock.
+   The markers (benches/macro.sp) put a breakpoint every nanosecond from 3 ns before each clock edge to 24 ns
+   after it, so no step longer than 1 ns enters an edge and no step carries a latch across one. The sine and DC
+   decks set xtrtol to keep trtol at 7, and the wakeup deck leaves it at the 1 that ngspice sets for a circuit
+   with XSPICE devices, because that run must hold at every corner and is a quarter as long. The former pulse
+   markers cost about 1,300 points a clock. The stop of the sine at fast, during a regeneration, is not traced,
+   and neither lever that was cheap enough for CI held it. The DC runs stay outside CI (make fullscale).
 
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate

@@ -175,7 +175,9 @@ inputs and time-step settings. Those runs were made outside the project on the e
        then mend the collapse at its cause.
      - The modulator and wakeup benches fail when the log shows source stepping failed or a transient operating
        point. Rows full_scale_pos and _neg (0.9 FS, within 1% FS) and over_range_pos and _neg (1.1 FS, at least
-       0.99 FS of the input's sign), slow and fast, 48 clocks after release, with code_conservation_dc_* rows.
+       0.99 FS of the input's sign), slow and fast, 48 clocks after release, with code_conservation_dc_* rows, in
+       signoff/fullscale/fullscale.toml (make fullscale), which stays outside CI for its cost. The sine at fast
+       still stops, and signoff/pending lists it.
    * - 18
      - The whole-circuit run costs about 1,300 time points a clock, 90% of it in device evaluation, and CI took
        5,848 s of the 7,200 s allowed before the model. A cheaper marker form with xtrtol = 7 (about 480 points a
@@ -185,7 +187,8 @@ inputs and time-step settings. Those runs were made outside the project on the e
      - Adopt the cheapest time stepping that holds every DC case and the sine at every corner, print times to
        1e-20 s, and keep the last of equal times in the reader.
      - make benchmark; the CI time of a clean clone; the trials in the design notes (Time stepping from a
-       converged operating point). The reader's tests cover repeated and backward times.
+       converged operating point). The reader's tests cover repeated and backward times. The run cost is still
+       listed in signoff/pending (run_time).
    * - 19
      - The swappers run as XSPICE d_lut tables with the RTL's equations copied into the bench netlist, checked at
        235 points, so the combinational half of the encoder in the loop is not the SystemVerilog.

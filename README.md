@@ -26,52 +26,52 @@ it simulates its extraction: Magic's netlist with each transistor's fingers join
 under 1 fF moved to ground (`make layout`). So the rows of ota1, integ1 and the whole circuit below are figures
 of the extracted integ1 with the other blocks on their schematics, and the rows of OTA2, integ2 and the
 comparators are schematic. The model does not exist yet. The figures come from `signoff run` in `.ci/run` on a
-clean clone of commit e6b13ca (2026-12-23, 8 cores), which failed after about 110 minutes: the fast sine run stopped in the bench's reader, because the ngspice record's time did not increase, so function and code_conservation have no value at fast. Every other row ran. Mismatch rows use 5 fixed-seed samples.
+clean clone of commit e20dd25 (2026-12-24, 8 cores), @@CIRUN@@ Mismatch rows use 5 fixed-seed samples.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.157 | 0.102 | no value |
-| active_current (uA) | at most 600 | 250 | | |
-| powerdown_current, clock running (nA) | at most 200 | | | 131 |
-| wakeup, wakeup_stretch (us) | at most 3.0, 1.5 (stretch) | 0.39 | 1.75 | 2.34 |
-| bias_level (uA) | at least 0.5 | 10.1 | 5.55 | 16.0 |
-| bias_start (%) | at most 5 | 0 | 0 | 0 |
-| ota1_gain (dB) | at least 60 | 70.6 | 75.5 | 65.3 |
-| ota1_pm, ota1_cm_pm (deg) | at least 55, 45 | 80.7, 92.4 | 81.6, 92.3 | 75.8, 92.2 |
-| int1_settling (ns) | at most 195.3 | 85.7 | 132.2 | 66.1 |
-| ota2_pm, ota2_cm_pm (deg) | at least 55, 45 | 89.7, 81.2 | 92.4, 83.3 | 88.9, 80.3 |
-| encoder_reset: unknown outputs after reset (RTL in Icarus) | 0 | 0 | | |
-| faststart_off, project row (% of bias) | at most 1 | 6e-5 | 2e-8 | 0.004 |
-| cm_level, project row (mV) | at most 20 | 14.3 | 15.4 | 13.5 |
-| reset_sequence, project row (RTL in Icarus) | 0 | 0 | | |
-| reset_supply_margin, reset_clock_margin, project rows (ns) | at least 0 | 9.7, 759 | 15.1, 752 | 7.1, 764 |
-| ota1_hold_pm, ota1_hold_cm_pm, project rows (deg) | at least 45 | 67.4, 79.2 | 71.1, 82.5 | 64.8, 81.0 |
-| ota2_hold_pm, ota2_hold_cm_pm, project rows (deg) | at least 45 | 78.9, 66.2 | 80.9, 67.0 | 76.8, 65.7 |
-| ota1_swing_gain, project row (dB) | at least 60 | 70.3 | 75.2 | 63.6 |
-| int2_settling, project row (ns) | at most 195.3 | 128.2 | 184.9 | 99.8 |
-| code_conservation, encoder_events, project rows (clocks) | 0 | 0, 0 | 0, 0 | no value, 0 |
-| int1_step_size, project row (%) | at most 1 | 0.084 | 0.44 | 0.38 |
-| bias_cut, project row (%) | at most 1 | 0.005 | 0.008 | 0.008 |
-| comparator_offset, project row (mV rms, 5 samples) | at most 8 | 5.14 | 5.11 | 5.85 |
-| dac1_unit_sigma, cs1_mismatch (%, 5 samples) | no limit | 1.28, 0.028 | | |
-| int1_offset_mean, int1_offset_sigma (mV, 5 samples) | no limit | 0.29, 0.48 | | |
+| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | {function:tt} | {function:slow} | {function:fast} |
+| active_current (uA) | at most 600 | {active_current:tt} | | |
+| powerdown_current, clock running (nA) | at most 200 | | | {powerdown_current:fast} |
+| wakeup, wakeup_stretch (us) | at most 3.0, 1.5 (stretch) | {wakeup:tt} | {wakeup:slow} | {wakeup:fast} |
+| bias_level (uA) | at least 0.5 | {bias_level:tt} | {bias_level:slow} | {bias_level:fast} |
+| bias_start (%) | at most 5 | {bias_start:tt} | {bias_start:slow} | {bias_start:fast} |
+| ota1_gain (dB) | at least 60 | {ota1_gain:tt} | {ota1_gain:slow} | {ota1_gain:fast} |
+| ota1_pm, ota1_cm_pm (deg) | at least 55, 45 | {ota1_pm:tt}, {ota1_cm_pm:tt} | {ota1_pm:slow}, {ota1_cm_pm:slow} | {ota1_pm:fast}, {ota1_cm_pm:fast} |
+| int1_settling (ns) | at most 195.3 | {int1_settling:tt} | {int1_settling:slow} | {int1_settling:fast} |
+| ota2_pm, ota2_cm_pm (deg) | at least 55, 45 | {ota2_pm:tt}, {ota2_cm_pm:tt} | {ota2_pm:slow}, {ota2_cm_pm:slow} | {ota2_pm:fast}, {ota2_cm_pm:fast} |
+| encoder_reset: unknown outputs after reset (RTL in Icarus) | 0 | {encoder_reset:tt} | | |
+| faststart_off, project row (% of bias) | at most 1 | {faststart_off:tt} | {faststart_off:slow} | {faststart_off:fast} |
+| cm_level, project row (mV) | at most 20 | {cm_level:tt} | {cm_level:slow} | {cm_level:fast} |
+| reset_sequence, project row (RTL in Icarus) | 0 | {reset_sequence:tt} | | |
+| reset_supply_margin, reset_clock_margin, project rows (ns) | at least 0 | {reset_supply_margin:tt}, {reset_clock_margin:tt} | {reset_supply_margin:slow}, {reset_clock_margin:slow} | {reset_supply_margin:fast}, {reset_clock_margin:fast} |
+| ota1_hold_pm, ota1_hold_cm_pm, project rows (deg) | at least 45 | {ota1_hold_pm:tt}, {ota1_hold_cm_pm:tt} | {ota1_hold_pm:slow}, {ota1_hold_cm_pm:slow} | {ota1_hold_pm:fast}, {ota1_hold_cm_pm:fast} |
+| ota2_hold_pm, ota2_hold_cm_pm, project rows (deg) | at least 45 | {ota2_hold_pm:tt}, {ota2_hold_cm_pm:tt} | {ota2_hold_pm:slow}, {ota2_hold_cm_pm:slow} | {ota2_hold_pm:fast}, {ota2_hold_cm_pm:fast} |
+| ota1_swing_gain, project row (dB) | at least 60 | {ota1_swing_gain:tt} | {ota1_swing_gain:slow} | {ota1_swing_gain:fast} |
+| int2_settling, project row (ns) | at most 195.3 | {int2_settling:tt} | {int2_settling:slow} | {int2_settling:fast} |
+| code_conservation, encoder_events, project rows (clocks) | 0 | {code_conservation:tt}, {encoder_events:tt} | {code_conservation:slow}, {encoder_events:slow} | {code_conservation:fast}, {encoder_events:fast} |
+| full_scale_pos, full_scale_neg, project rows (%FS, 48 clocks) | at most 1 | | {full_scale_pos:slow}, {full_scale_neg:slow} | {full_scale_pos:fast}, {full_scale_neg:fast} |
+| over_range_pos, over_range_neg, project rows (FS of the input's sign) | at least 0.99 | | {over_range_pos:slow}, {over_range_neg:slow} | {over_range_pos:fast}, {over_range_neg:fast} |
+| code_conservation_dc_p09, _n09, _p11, _n11, project rows (clocks) | 0 | | {code_conservation_dc_p09:slow}, {code_conservation_dc_n09:slow}, {code_conservation_dc_p11:slow}, {code_conservation_dc_n11:slow} | {code_conservation_dc_p09:fast}, {code_conservation_dc_n09:fast}, {code_conservation_dc_p11:fast}, {code_conservation_dc_n11:fast} |
+| int1_step_size, project row (%) | at most 1 | {int1_step_size:tt} | {int1_step_size:slow} | {int1_step_size:fast} |
+| bias_cut, project row (%) | at most 1 | {bias_cut:tt} | {bias_cut:slow} | {bias_cut:fast} |
+| comparator_offset0 to 7, project rows: spread of each comparator's offset (mV, 5 samples) | at most 8 | {cmp:tt} | {cmp:slow} | {cmp:fast} |
+| dac1_unit_sigma_extracted, dac1_unit_sigma: spread of the differential unit weights (%, extraction alone and 5 samples) | no limit | {dac1_unit_sigma_extracted:tt}, {dac1_unit_sigma:tt} | | |
+| cs1_mismatch (%, 5 samples) | no limit | {cs1_mismatch:tt} | | |
+| int1_offset_mean, int1_offset_sigma (mV, 5 samples) | no limit | {int1_offset_mean:tt}, {int1_offset_sigma:tt} | | |
 | sndr, sfdr, sndr_stretch, agreement | | not built | | |
 | encoder_checks, encoder_shaping, flow_slack, flow_violations | | not built | | |
 
-signoff/integ1.toml passed with SIGNOFF PASS in the same run: no DRC error, an LVS match of 361 devices and 35
-ports, and ota1_pm of 79.9 deg at tt on Magic's own netlist of integ1 (area 2.08e5 um^2).
+@@INTEG1@@
 
-The full-scale rows (+0.9 and -0.9 FS dc inputs at slow and fast) run outside CI with `make fullscale`. In the
-.ci/run of commit c4f95f5, on the extracted integ1 before the small coupling capacitors were grounded, they
-gave 0.021% FS (+0.9, slow), 0.046% (+0.9, fast) and 0.144% (-0.9, slow) with no conservation miss, and the
--0.9 FS run at fast stopped with a time step too small after 14.86 us. `make fullscale` on commit e6b13ca, with them grounded, met all eight rows: 0.046 and 0.039% FS at +0.9 FS and
-0.132 and 0.327% at -0.9 FS (slow and fast), with no conservation miss.
+Every whole-circuit run starts from a converged operating point: each capacitor plate has a clamp in
+power-down, and the modulator and wakeup benches fail on a failed operating point. The encoder runs whole in
+d_cosim, with the comparator outputs registered on a strobe from clockgen. The DC runs at plus and minus 0.9 and
+1.1 FS, 48 clocks after release at slow and fast, are benches of signoff/weldsm.toml. @@RUNCOST@@ The time-step
+trials, failures included, are in doc/design_notes.rst (Time stepping from a converged operating point).
 
-The whole-circuit run is slow. In that CI run the sine runs took 6,300 CPU s at tt and 6,285 s at slow for 200 clocks at about 1,300 time points a clock, against 5,060 and 5,041 s on the schematic in the .ci/run of commit eaa1999. The tracking error rose from 0.053 to 0.157% FS at tt, and dac1_unit_sigma from 0.071 to 1.28%, which the design notes record as not yet traced. `make benchmark` has not been run on this tree. The time-step
-study is in doc/design_notes.rst.
-
-Rows that are not built stand in `signoff/pending` with their reasons, as do the items of the corner closure
-that are still open.
+Rows that are not built stand in `signoff/pending` with their reasons, as do the rows that are missed and the
+items of the corner closure that are still open.
 
 ## Sign-off
 
@@ -107,11 +107,12 @@ joined netlist of integ1 in every bench that contains it.
 
 ![integ1 layout](doc/integ1_layout.png)
 
-Three longer jobs stay outside CI. `make benchmark` runs the typical modulator bench on one thread and prints
-its CPU seconds, time points a clock and tracking error. `make fullscale` runs the whole circuit with dc inputs
-of +0.9 and -0.9 FS at slow and fast (signoff/fullscale/fullscale.toml) and fails unless all eight rows are met. `make crossings` runs each block's shortest bench at
+Two longer jobs stay outside CI. `make benchmark` runs the typical modulator bench on one thread and prints
+its CPU seconds, time points a clock and tracking error. `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges (signoff/crossings/crossings.toml adds the two
-corners that cross the passives against the MOS devices) and writes doc/crossings.rst.
+corners that cross the passives against the MOS devices) and writes doc/crossings.rst. The whole-circuit runs
+with DC inputs of plus and minus 0.9 and 1.1 FS at slow and fast, which used to be `make fullscale`, are now
+benches of signoff/weldsm.toml and run in CI.
 
 The tools used are ngspice 45 with its Verilator bridge (`ngspice vlnggen`), Verilator 5, Icarus Verilog,
 Python 3 with NumPy, pytest, gdstk and the KLayout module, Magic and netgen (through `signoff extract`), and the
