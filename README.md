@@ -27,7 +27,7 @@ under 1 fF moved to ground (`make layout`). So the rows of ota1, integ1 and the 
 of the extracted integ1 with the other blocks on their schematics, and the rows of OTA2, integ2 and the
 comparators are schematic. The model does not exist yet. The figures come from `signoff run` in `.ci/run` on
 clean clones (2026-12-24, 8 cores). The sine rows (function, active_current, code_conservation) come from commit
-997e9d7, @@CIRUN@@ Every other row comes from commit e20dd25, whose benches differ only in the sine and DC decks;
+997e9d7. Every other row comes from commit e20dd25, whose benches differ only in the sine and DC decks;
 that run was stopped once its other rows had run, because its sine runs with trtol 1 were heading past CI's time.
 Mismatch rows use 5 fixed-seed samples.
 
@@ -69,7 +69,7 @@ Every whole-circuit run starts from a converged operating point: each capacitor 
 power-down, and the modulator and wakeup benches fail on a failed operating point. The encoder runs whole in
 d_cosim, with the comparator outputs registered on a strobe from clockgen. The sine at fast still stops with a
 time step too small, 11.4 ns after a CLK rise while the comparators regenerate, so function and
-code_conservation have no value there and stand in signoff/pending. @@RUNCOST@@
+code_conservation have no value there and stand in signoff/pending.
 
 The DC runs at plus and minus 0.9 and 1.1 FS, 48 clocks after release at slow and fast, stay outside CI for
 their cost (`make fullscale`, signoff/fullscale/fullscale.toml). Copies of their decks with the committed time
