@@ -69,8 +69,8 @@ Every whole-circuit run starts from a converged operating point: each capacitor 
 power-down, and the modulator and wakeup benches fail on a failed operating point. The encoder runs whole in
 d_cosim, with the comparator outputs registered on a strobe from clockgen. The sine at fast still stops with a
 time step too small, 11.4 ns after a CLK rise while the comparators regenerate, so function and
-code_conservation have no value there and stand in signoff/pending. There the
-sine ran at 505 time points a clock and 21.6 CPU s a clock, with eight simulations sharing the 8 cores, until it
+code_conservation have no value there and stand in signoff/pending. In the
+.ci/run of commit 997e9d7 the sine at fast ran at 505 time points a clock and 21.6 CPU s a clock, with eight simulations sharing the 8 cores, until it
 stopped at 18.761 us, so a whole 200-clock run costs about 73 CPU minutes under CI's load, against the goal of 30.
 `make benchmark` has not been run on this tree.
 
