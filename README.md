@@ -33,8 +33,8 @@ Mismatch rows use 5 fixed-seed samples.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | {function:tt} | {function:slow} | {function:fast} |
-| active_current (uA) | at most 600 | {active_current:tt} | | |
+| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.096 | 0.084 | stopped (pending) |
+| active_current (uA) | at most 600 | 251 | | |
 | powerdown_current, clock running (nA) | at most 200 | | | 131 |
 | wakeup, wakeup_stretch (us) | at most 3.0, 1.5 (stretch) | 0.385 | 1.75 | 2.34 |
 | bias_level (uA) | at least 0.5 | 10.1 | 5.55 | 16.0 |
@@ -52,7 +52,7 @@ Mismatch rows use 5 fixed-seed samples.
 | ota2_hold_pm, ota2_hold_cm_pm, project rows (deg) | at least 45 | 78.9, 66.2 | 80.9, 67.0 | 76.8, 65.7 |
 | ota1_swing_gain, project row (dB) | at least 60 | 70.3 | 75.2 | 63.6 |
 | int2_settling, project row (ns) | at most 195.3 | 128 | 185 | 99.9 |
-| code_conservation, encoder_events, project rows (clocks) | 0 | {code_conservation:tt}, 0 | {code_conservation:slow}, 0 | {code_conservation:fast}, 0 |
+| code_conservation, encoder_events, project rows (clocks) | 0 | 0, 0 | 0, 0 | stopped, 0 |
 | int1_step_size, project row (%) | at most 1 | 0.041 | 0.438 | 0.285 |
 | bias_cut, project row (%) | at most 1 | 0.005 | 0.0076 | 0.0083 |
 | comparator_offset0 to 7, project rows: spread of each comparator's offset (mV, 5 samples) | at most 8 | 3.64 to 9.63 | 3.71 to 9.6 | 3.01 to 10.9 |
@@ -72,7 +72,9 @@ time step too small, 11.4 ns after a CLK rise while the comparators regenerate, 
 code_conservation have no value there and stand in signoff/pending. In the
 .ci/run of commit 997e9d7 the sine at fast ran at 505 time points a clock and 21.6 CPU s a clock, with eight simulations sharing the 8 cores, until it
 stopped at 18.761 us, so a whole 200-clock run costs about 73 CPU minutes under CI's load, against the goal of 30.
-`make benchmark` has not been run on this tree.
+At tt and slow the sine ran to its end at 509 and 492 points a clock in 3,632 and 3,356 CPU s, tracking
+within 0.096 and 0.084% FS with no conservation miss, against 0.157 and 0.102% FS before. `make benchmark`
+has not been run on this tree.
 
 The DC runs at plus and minus 0.9 and 1.1 FS, 48 clocks after release at slow and fast, stay outside CI for
 their cost (`make fullscale`, signoff/fullscale/fullscale.toml). Copies of their decks with the committed time
