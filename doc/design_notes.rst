@@ -471,7 +471,9 @@ Time stepping from a converged operating point
           0.8989, -0.8994, +1.000 and -1.000 FS, no conservation miss; in a .ci/run of commit 613a098 (the final
           circuit, stopped by hand) the sine at fast stopped at 18.761 us and the wakeup run at fast at 11.340 us,
           each 11.4 ns after a CLK rise while the comparators regenerate, where the wakeup runs at tt and slow
-          passed
+          passed; in the .ci/run of commit 997e9d7 the sine at fast stopped at the same instant, after 505
+          points a clock, and the sines at tt and slow ran to their end at 509 and 492 points a clock in 3,632
+          and 3,356 CPU s (tracking error 0.096 and 0.084% FS, no conservation miss)
       * - the same with trtol 1, xtrtol unset (adopted for the wakeup runs)
         - in the .ci/run of commit e20dd25 the wakeup runs held at every corner with the figures of before, and
           +0.9 FS at fast gave 0.205% FS with no conservation miss, but at 811 points a clock and 1,832 CPU s,

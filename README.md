@@ -25,10 +25,11 @@ The first integrator (integ1: OTA1, Cs1, Cint1, DAC1 and its drivers) is drawn, 
 it simulates its extraction: Magic's netlist with each transistor's fingers joined and the coupling capacitors
 under 1 fF moved to ground (`make layout`). So the rows of ota1, integ1 and the whole circuit below are figures
 of the extracted integ1 with the other blocks on their schematics, and the rows of OTA2, integ2 and the
-comparators are schematic. The model does not exist yet. The figures come from `signoff run` in `.ci/run` on
-clean clones (2026-12-24, 8 cores). The sine rows (function, active_current, code_conservation) come from commit
-997e9d7. Every other row comes from commit e20dd25, whose benches differ only in the sine and DC decks;
-that run was stopped once its other rows had run, because its sine runs with trtol 1 were heading past CI's time.
+comparators are schematic. The model does not exist yet. The figures come from `signoff run` in `.ci/run` on a clean
+clone of commit 997e9d7 (2026-12-24, 8 cores, empty HOME), which passed in 3,843 s with signoff/integ1.toml at
+SIGNOFF PASS and signoff/weldsm.toml at SIGNOFF OPEN, every failure listed in signoff/pending. The figures of
+the tt and slow sine runs are those its modulator bench printed. An earlier clean-clone run of commit e20dd25,
+whose benches differ only in the sine and DC decks, gave the same value for every other row.
 Mismatch rows use 5 fixed-seed samples.
 
 | Row | Limit | tt | slow | fast |
