@@ -31,6 +31,8 @@ cl_phi2db phi2db 0 1.5p
 cl_phic phic 0 0.3p
 * one logic input and 200 um of wire
 cl_lclk lclk 0 25f
+* the logic's register strobe: one logic input and 300 um of wire
+cl_strobe strobe 0 30f
 * every register of the logic and 300 um of wire
 cl_lrst lrst 0 50f
 
@@ -39,7 +41,7 @@ cl_lrst lrst 0 50f
 .tran 0.1n {tstop}
 
 .control
-save v(clk) v(pd) v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(phic) v(lclk) v(lrst) v(vddsw) i(vdd)
+save v(clk) v(pd) v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(phic) v(strobe) v(lclk) v(lrst) v(vddsw) i(vdd)
 run
 let vdd = vddc
 let half = vdd/2
@@ -114,6 +116,11 @@ meas tran c2 when v(phic)=half rise=1 td=ta
 meas tran c3 when v(phic)=half fall=1 td=ta
 meas tran c4 when v(lclk)=half rise=1 td=ta
 meas tran c5 when v(phi2d)=half fall=1 td=ta
+* strobe of the comparator register: after phic, and before the feedback phase phi2d starts
+meas tran s1 when v(strobe)=half rise=1 td=c2
+meas tran s2 when v(phi2d)=half rise=1 td=s1
+meas tran s3 when v(strobe)=half fall=1 td=s1
+meas tran s4 when v(phic)=half fall=1 td=s1
 
 let gap12 = a3
 if a4 < gap12
@@ -142,6 +149,9 @@ let phi2d_delay_ns = (b1 - b5)*1e9
 let phic_delay_ns = (c2 - c1)*1e9
 let phic_fall_ns = (c3 - a1)*1e9
 let lclk_delay_ns = (c4 - c5)*1e9
+let strobe_delay_ns = (s1 - c2)*1e9
+let strobe_margin_ns = (s2 - s1)*1e9
+let strobe_fall_ns = (s3 - s4)*1e9
 
 * 10-90% edges of the loaded phases
 let lo = 0.1*vdd
@@ -172,6 +182,7 @@ meas tran hi3 max v(phi2) from=0.2e-6 to=3e-6
 meas tran hi4 max v(phi2d) from=0.2e-6 to=3e-6
 meas tran hi5 max v(phic) from=0.2e-6 to=3e-6
 meas tran hi6 max v(vddsw) from=0.2e-6 to=3e-6
+meas tran hi7 max v(strobe) from=0.2e-6 to=3e-6
 meas tran lo1 min v(phi1b) from=0.2e-6 to=3e-6
 meas tran lo2 min v(phi1db) from=0.2e-6 to=3e-6
 meas tran lo3 min v(phi2b) from=0.2e-6 to=3e-6
@@ -191,6 +202,9 @@ end
 if hi5*1e3 > pd_phase_high_mv
   let pd_phase_high_mv = 1e3*hi5
 end
+if hi7*1e3 > pd_phase_high_mv
+  let pd_phase_high_mv = 1e3*hi7
+end
 let pd_complement_low_mv = 1e3*(vdd - lo1)
 if 1e3*(vdd - lo2) > pd_complement_low_mv
   let pd_complement_low_mv = 1e3*(vdd - lo2)
@@ -209,6 +223,6 @@ if 1e3*(vdd - lo6) > pd_complement_low_mv
 end
 let pd_vddsw_mv = 1e3*hi6
 
-print supply_margin_ns clock_margin_ns lrst_run_mv sync_delay_ns wake_glitch_mv nonoverlap_ns edge_ns nonoverlap12_ns nonoverlap21_ns phi1d_delay_ns phi2d_delay_ns phic_delay_ns phic_fall_ns lclk_delay_ns idd_ua pd_idd_na pd_phase_high_mv pd_complement_low_mv pd_vddsw_mv
+print supply_margin_ns clock_margin_ns lrst_run_mv sync_delay_ns wake_glitch_mv nonoverlap_ns edge_ns nonoverlap12_ns nonoverlap21_ns phi1d_delay_ns phi2d_delay_ns phic_delay_ns phic_fall_ns lclk_delay_ns strobe_delay_ns strobe_margin_ns strobe_fall_ns idd_ua pd_idd_na pd_phase_high_mv pd_complement_low_mv pd_vddsw_mv
 .endc
 .end

@@ -315,6 +315,10 @@ Encoder outputs lost in d_cosim
    comparators decided within 1.7 ns of phic at 1 mV at slow. From the strobe to the last d edge takes under
    0.6 ns, so d settles 32.5 ns after phi1 rises at slow and 167 ns before phi2d (a scratch loop of powergate,
    clockgen and quantizer, and copies of the wakeup deck with d and t saved, signoff sim at each corner).
+   clockgen_phases now measures the strobe on the schematic (signoff sim at each corner, 30 fF load): it rises
+   15.7, 20.5 and 12.7 ns after phic at tt, slow and fast, and 174, 168 and 179 ns before phi2d. Rows
+   strobe_after_decision (at least the 10 ns decision budget) and strobe_before_feedback (at least 20 ns) hold
+   both.
    encoder_events with the strobe inside the edge spread lost 247 of 398 clocks, and with it after the spread
    none at any corner. ngspice prints "XSPICE time is behind vtime" at each lclk rise (38 times in the wakeup run
    at tt), because d_cosim cuts the step to just after the event and the retry can land before it. The output
@@ -485,8 +489,64 @@ Time stepping from a converged operating point
    after it, so no step longer than 1 ns enters an edge and no step carries a latch across one. The sine and DC
    decks set xtrtol to keep trtol at 7, and the wakeup deck leaves it at the 1 that ngspice sets for a circuit
    with XSPICE devices, because that run must hold at every corner and is a quarter as long. The former pulse
-   markers cost about 1,300 points a clock. The stop of the sine at fast, during a regeneration, is not traced,
-   and neither lever that was cheap enough for CI held it. The DC runs stay outside CI (make fullscale).
+   markers cost about 1,300 points a clock. Neither lever that was cheap enough for CI held the sine at fast,
+   and the DC runs stay outside CI (make fullscale).
+
+Stops at fast in the stacked gates of clockgen
+   The stop of the sine at fast was traced on copies of the deck of the .ci/run of commit 997e9d7 (extracted
+   integ1, one thread each, plain ngspice runs with every node saved from 18.70 us). The copy stopped at the
+   same instant as CI, 18.7614 us, so the stop repeats. The last accepted point is 11.443 ns after the CLK
+   rise, before phic rises (12.4 ns after a CLK rise at fast, clockgen_phases), not during a regeneration as
+   first written. At that point only clockgen moves: the output of phic's delay cell (xdly_c1) switches, and
+   with it pc_mid, the internal node of the two-high NMOS stack of phic's NAND, whose bottom device the
+   delay cell turns on. Singular-matrix warnings at static clockgen nodes (en2) came just before. ngspice
+   gave no trouble node.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 60
+
+      * - Change to the copy (fast)
+        - Outcome
+      * - none
+        - stopped at 18.7614 us, as in CI
+      * - sparse solver in place of KLU
+        - passed 18.76 us. Whole runs of the bench with that deck then stopped: the sine at 30.09 us,
+          +1.1 FS at 7.43 us and -1.1 FS at 8.21 us, each 11.4 to 12.6 ns after a CLK rise. +0.9 and
+          -0.9 FS held, at 0.205 and 0.089% FS, 496 and 500 points a clock and 1,270 and 1,276 CPU s, with no
+          conservation miss (signoff sim runs with five runs sharing the machine). The sparse solver cost 15%
+          more CPU time to 18.8 us (975 against 845 s).
+      * - ``rshunt=1e12``
+        - stopped at 7.044 us, 12.6 ns after a CLK rise
+      * - an ideal resistor in place of rppd in every delay cell
+        - stopped at 5.872 us, 12.5 ns after a CLK rise, so the resistor model is not the cause
+      * - an ideal capacitor in place of the MIM in every delay cell
+        - passed 18.8 us; not run further
+      * - no markers, either solver
+        - stopped at 0.78155 us, 0.3 ns into the first CLK rise after the release
+
+   The last case reproduces on clockgen and powergate alone: the clockgen_phases deck with reltol 1e-3 and a
+   10 ns maximum step stops 0.3 ns into the first clock edge after the release, in 6 CPU s, with "trouble with
+   node clk". There the CLK edge, through the gate-drain capacitance of the bottom device of the three-high
+   input stack, lifts the stack's lower internal node above the upper one (gate_mb 1.138 V against gate_ma
+   1.133 V), so the drain and source of the middle device swap during the edge. These nodes carry only the
+   devices' own junction and overlap capacitance. The deck was then run with release times spread over 12
+   values, each covering about 16 clock edges after the release:
+
+   * 1 fF on gate_ma and gate_mb: 12 of 12 held
+   * 20 fF on clk: 11 of 12 held
+   * 50 fF or 100 fF on clk: 12 of 12 held
+   * ``cshunt`` of 1 fF on every node: 11 of 12 held
+   * reltol 1e-4 or maxord 1: the base case held (the spread was not run)
+   * 200 Newton iterations a point, a larger gmin, abstol or vntol: no change
+   * truncation-error control off (xtrtol 1000): the stop moved by 6 ns
+
+   The whole circuit with 70 fF on clk and no markers still stopped, at 0.78786 us, 6.6 ns after that edge.
+   So other internal nodes of the same form remain, among them pc_mid. The likely cause is the internal nodes
+   of stacked gates whose bottom device an edge switches, where nothing but the devices' own capacitance
+   holds the node. This is not mended yet. The way to mend it is to give each such node the wire and
+   diffusion capacitance of its drawn form, or to restack the gates, and then to run the whole set of
+   whole-circuit cases again.
 
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
