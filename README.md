@@ -69,13 +69,15 @@ own netlist of integ1 (area 2.08e5 um^2). integ1 now holds the power-down clamps
 Every whole-circuit run starts from a converged operating point: each capacitor plate has a clamp in
 power-down, and the modulator and wakeup benches fail on a failed operating point. The encoder runs whole in
 d_cosim, with the comparator outputs registered on a strobe from clockgen. The sine at fast still stops with a
-time step too small, 11.4 ns after a CLK rise while the comparators regenerate, so function and
-code_conservation have no value there and stand in signoff/pending. In the
-.ci/run of commit 997e9d7 the sine at fast ran at 505 time points a clock and 21.6 CPU s a clock, with eight simulations sharing the 8 cores, until it
-stopped at 18.761 us, so a whole 200-clock run costs about 73 CPU minutes under CI's load, against the goal of 30.
-At tt and slow the sine ran to its end at 509 and 492 points a clock in 3,632 and 3,356 CPU s, tracking
-within 0.096 and 0.084% FS with no conservation miss, against 0.157 and 0.102% FS before. `make benchmark`
-has not been run on this tree.
+time step too small at 18.761 us, 11.4 ns after a CLK rise and before phic rises, so function and
+code_conservation have no value there and stand in signoff/pending. The stop was traced to the internal nodes
+of stacked gates in clockgen, which nothing but the devices' own capacitance holds (doc/design_notes.rst, Stops
+at fast in the stacked gates of clockgen); it is not mended yet. In the .ci/run of commit 016520f (clean
+clone, 8 cores, empty HOME; passed in 3,068 s) the sine ran to its end at tt and slow at 509 and 492 points a
+clock in 2,868 and 2,662 CPU s, tracking within 0.096 and 0.084% FS with no conservation miss, against the goal
+of 30 CPU minutes for the typical run. In the .ci/run of commit 997e9d7 the sine at fast ran at 505 points a
+clock and 21.6 CPU s a clock until it stopped, so a whole 200-clock run at fast would cost about 73 CPU minutes
+under CI's load. `make benchmark` has not been run on this tree.
 
 The DC runs at plus and minus 0.9 and 1.1 FS, 48 clocks after release at slow and fast, stay outside CI for
 their cost (`make fullscale`, signoff/fullscale/fullscale.toml). Copies of their decks with the committed time
