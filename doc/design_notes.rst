@@ -544,9 +544,12 @@ Stops at fast in the stacked gates of clockgen
    The whole circuit with 70 fF on clk and no markers still stopped, at 0.78786 us, 6.6 ns after that edge.
    So other internal nodes of the same form remain, among them pc_mid. The likely cause is the internal nodes
    of stacked gates whose bottom device an edge switches, where nothing but the devices' own capacitance
-   holds the node. This is not mended yet. The way to mend it is to give each such node the wire and
-   diffusion capacitance of its drawn form, or to restack the gates, and then to run the whole set of
-   whole-circuit cases again.
+   holds the node. A last copy of the whole circuit tested this: 1 fF on each of clockgen's 15 stacked-gate
+   internal nodes (no other change). It did not hold. With the markers it stopped at 3.527 us, 11.6 ns after a
+   CLK rise. Without them it stopped at 1.174 us, 2.2 ns after a CLK rise. So capacitance on those nodes alone
+   is not the mend, and the cause is not yet known. Still to do: find ngspice's failing element during the
+   last step, and try the same change on the comparators' and phase drivers' internal nodes. None of these
+   changes is in the circuits.
 
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
