@@ -315,8 +315,8 @@ Encoder outputs lost in d_cosim
    comparators decided within 1.7 ns of phic at 1 mV at slow. From the strobe to the last d edge takes under
    0.6 ns, so d settles 32.5 ns after phi1 rises at slow and 167 ns before phi2d (a scratch loop of powergate,
    clockgen and quantizer, and copies of the wakeup deck with d and t saved, signoff sim at each corner).
-   clockgen_phases now measures the strobe on the schematic (signoff sim at each corner, 30 fF load): it rises
-   15.7, 20.5 and 12.7 ns after phic at tt, slow and fast, and 174, 168 and 179 ns before phi2d. Rows
+   clockgen_phases now measures the strobe on the schematic with a 30 fF load (.ci/run of commit 016520f): it
+   rises 15.7, 20.5 and 12.7 ns after phic at tt, slow and fast, and 174, 168 and 179 ns before phi2d. Rows
    strobe_after_decision (at least the 10 ns decision budget) and strobe_before_feedback (at least 20 ns) hold
    both.
    encoder_events with the strobe inside the edge spread lost 247 of 398 clocks, and with it after the spread
@@ -474,7 +474,7 @@ Time stepping from a converged operating point
         - held all four inputs at slow, 453 to 471 points a clock and 924 to 955 CPU s a run, decimated means
           0.8989, -0.8994, +1.000 and -1.000 FS, no conservation miss; in a .ci/run of commit 613a098 (the final
           circuit, stopped by hand) the sine at fast stopped at 18.761 us and the wakeup run at fast at 11.340 us,
-          each 11.4 ns after a CLK rise while the comparators regenerate, where the wakeup runs at tt and slow
+          each 11.4 ns after a CLK rise, before phic rises (see Stops at fast, traced to clockgen), where the wakeup runs at tt and slow
           passed; in the .ci/run of commit 997e9d7 the sine at fast stopped at the same instant, after 505
           points a clock, and the sines at tt and slow ran to their end at 509 and 492 points a clock in 3,632
           and 3,356 CPU s (tracking error 0.096 and 0.084% FS, no conservation miss)
@@ -492,11 +492,11 @@ Time stepping from a converged operating point
    markers cost about 1,300 points a clock. Neither lever that was cheap enough for CI held the sine at fast,
    and the DC runs stay outside CI (make fullscale).
 
-Stops at fast in the stacked gates of clockgen
+Stops at fast, traced to clockgen
    The stop of the sine at fast was traced on copies of the deck of the .ci/run of commit 997e9d7 (extracted
    integ1, one thread each, plain ngspice runs with every node saved from 18.70 us). The copy stopped at the
    same instant as CI, 18.7614 us, so the stop repeats. The last accepted point is 11.443 ns after the CLK
-   rise, before phic rises (12.4 ns after a CLK rise at fast, clockgen_phases), not during a regeneration as
+   rise, before phic rises (12.4 ns after a CLK rise at fast, clockgen_phases on the schematic), not during a regeneration as
    first written. At that point only clockgen moves: the output of phic's delay cell (xdly_c1) switches, and
    with it pc_mid, the internal node of the two-high NMOS stack of phic's NAND, whose bottom device the
    delay cell turns on. Singular-matrix warnings at static clockgen nodes (en2) came just before. ngspice
@@ -525,8 +525,8 @@ Stops at fast in the stacked gates of clockgen
       * - no markers, either solver
         - stopped at 0.78155 us, 0.3 ns into the first CLK rise after the release
 
-   The last case reproduces on clockgen and powergate alone: the clockgen_phases deck with reltol 1e-3 and a
-   10 ns maximum step stops 0.3 ns into the first clock edge after the release, in 6 CPU s, with "trouble with
+   A stop of the same form comes on clockgen and powergate alone, on their schematics: a copy of the
+   clockgen_phases deck at fast with reltol 1e-3 and a 10 ns maximum step stops 0.3 ns into the first clock edge after the release, in 6 CPU s, with "trouble with
    node clk". There the CLK edge, through the gate-drain capacitance of the bottom device of the three-high
    input stack, lifts the stack's lower internal node above the upper one (gate_mb 1.138 V against gate_ma
    1.133 V), so the drain and source of the middle device swap during the edge. These nodes carry only the

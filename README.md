@@ -71,7 +71,7 @@ power-down, and the modulator and wakeup benches fail on a failed operating poin
 d_cosim, with the comparator outputs registered on a strobe from clockgen. The sine at fast still stops with a
 time step too small at 18.761 us, 11.4 ns after a CLK rise and before phic rises, so function and
 code_conservation have no value there and stand in signoff/pending. The stop was traced to clockgen, where an edge switches the
-bottom device of a stacked gate (doc/design_notes.rst, Stops at fast in the stacked gates of clockgen). Its
+bottom device of a stacked gate (doc/design_notes.rst, Stops at fast, traced to clockgen). Its
 cause is not yet known, and it is not mended. In the .ci/run of commit 016520f (clean
 clone, 8 cores, empty HOME; passed in 3,068 s) the sine ran to its end at tt and slow at 509 and 492 points a
 clock in 2,868 and 2,662 CPU s, tracking within 0.096 and 0.084% FS with no conservation miss, against the goal
