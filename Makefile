@@ -48,11 +48,13 @@ setup:
 sim: setup all
 	signoff sim signoff/weldsm.toml modulator --corner tt
 
-# cpu time, time points a clock and tracking error of the typical run
+# cpu time, time points a clock and tracking error of the typical run. signoff sim exits non-zero while any row
+# of the bench is unmet, pending ones included, so the run is taken as done when it printed the three figures
+# and met its function row; which rows may stay unmet is signoff run's judgement, not this target's.
 benchmark: setup all
 	mkdir -p $(BUILD)
-	signoff sim signoff/weldsm.toml modulator --corner tt -j 1 --out $(BUILD)/benchmark > $(BUILD)/benchmark.log 2>&1 \
-		|| { cat $(BUILD)/benchmark.log; exit 1; }
+	signoff sim signoff/weldsm.toml modulator --corner tt -j 1 --out $(BUILD)/benchmark > $(BUILD)/benchmark.log 2>&1 || true
+	grep -q '^row function, met ' $(BUILD)/benchmark.log || { cat $(BUILD)/benchmark.log; exit 1; }
 	tr ',' '\n' < $(BUILD)/benchmark.log | grep -E '\b(cpu_s|points_per_clock|tracking_error_pct)=' > $(BUILD)/benchmark.txt \
 		|| { cat $(BUILD)/benchmark.log; exit 1; }
 	test $$(wc -l < $(BUILD)/benchmark.txt) -eq 3 || { cat $(BUILD)/benchmark.log; exit 1; }

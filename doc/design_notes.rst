@@ -370,8 +370,9 @@ XSPICE tightens the whole circuit's step control
 Time points of the whole-circuit run
    Each lever was measured on 80 clocks of the -6 dBFS sine at tt, and the stronger ones on the DC inputs, in
    signoff sim runs of copies of commit e554fb2 (schematic). Only the pulse markers held every case, so they
-   stay. The marker-free runs stopped with "cause unrecorded", which ngspice prints when the step is cut by the
-   truncation error rather than by a failed Newton iteration, at a clock rise or a decision.
+   stay. The marker-free runs stopped with "cause unrecorded", at a clock rise or a decision. ngspice prints that when it
+   names neither a node nor a device for the stop; it was first read here as a cut by the truncation error, which
+   the last step of every stop does not bear out (see Stops at fast and a capacitance floor).
 
    .. list-table::
       :header-rows: 1
@@ -437,7 +438,8 @@ Floating plates in power-down
    tt, slow and fast, without source stepping or a transient operating point (an .op deck of the whole circuit in
    power-down through signoff sim, each corner). The direct Newton iteration from all-zero node voltages still
    fails before the gmin stepping, because at that initial guess the PD pin is at 0 V too and the clamps are off.
-   A .nodeset of the supply and PD pins did not change that. The modulator and wakeup benches now fail when
+   A .nodeset of the supply and PD pins did not change that, nor did 400 iterations in place of 100 (itl1, an
+   .op copy of the +0.9 FS deck at fast). The modulator and wakeup benches now fail when
    the log shows source stepping failed or a transient operating point. The clamps add 20 devices to integ1,
    which still passes DRC and LVS (signoff run of signoff/integ1.toml).
 
@@ -474,7 +476,7 @@ Time stepping from a converged operating point
         - held all four inputs at slow, 453 to 471 points a clock and 924 to 955 CPU s a run, decimated means
           0.8989, -0.8994, +1.000 and -1.000 FS, no conservation miss; in a .ci/run of commit 613a098 (the final
           circuit, stopped by hand) the sine at fast stopped at 18.761 us and the wakeup run at fast at 11.340 us,
-          each 11.4 ns after a CLK rise, before phic rises (see Stops at fast, traced to clockgen), where the wakeup runs at tt and slow
+          each 11.4 ns after a CLK rise, before phic rises (see Stops at fast and a capacitance floor), where the wakeup runs at tt and slow
           passed; in the .ci/run of commit 997e9d7 the sine at fast stopped at the same instant, after 505
           points a clock, and the sines at tt and slow ran to their end at 509 and 492 points a clock in 3,632
           and 3,356 CPU s (tracking error 0.096 and 0.084% FS, no conservation miss)
@@ -492,7 +494,7 @@ Time stepping from a converged operating point
    markers cost about 1,300 points a clock. Neither lever that was cheap enough for CI held the sine at fast,
    and the DC runs stay outside CI (make fullscale).
 
-Stops at fast, traced to clockgen
+Stops at fast and a capacitance floor
    The stop of the sine at fast was traced on copies of the deck of the .ci/run of commit 997e9d7 (extracted
    integ1, one thread each, plain ngspice runs with every node saved from 18.70 us). The copy stopped at the
    same instant as CI, 18.7614 us, so the stop repeats. The last accepted point is 11.443 ns after the CLK
@@ -521,7 +523,8 @@ Stops at fast, traced to clockgen
       * - an ideal resistor in place of rppd in every delay cell
         - stopped at 5.872 us, 12.5 ns after a CLK rise, so the resistor model is not the cause
       * - an ideal capacitor in place of the MIM in every delay cell
-        - passed 18.8 us; not run further
+        - passed 18.8 us. The whole run with that change stopped at 30.482 us, 13.2 ns after a CLK rise, and
+          -1.1 FS at fast (signoff sim of the bench) at 6.262 us, 12.5 ns after a CLK rise
       * - no markers, either solver
         - stopped at 0.78155 us, 0.3 ns into the first CLK rise after the release
 
@@ -547,9 +550,67 @@ Stops at fast, traced to clockgen
    holds the node. A last copy of the whole circuit tested this: 1 fF on each of clockgen's 15 stacked-gate
    internal nodes (no other change). It did not hold. With the markers it stopped at 3.527 us, 11.6 ns after a
    CLK rise. Without them it stopped at 1.174 us, 2.2 ns after a CLK rise. So capacitance on those nodes alone
-   is not the mend, and the cause is not yet known. Still to do: find ngspice's failing element during the
-   last step, and try the same change on the comparators' and phase drivers' internal nodes. None of these
-   changes is in the circuits.
+   is not the mend.
+
+   Every stop, here and in the earlier trials, ends on a step of 1.25e-20 s, an eighth of the smallest step
+   that ngspice allows with the 10 ns maximum step (1e-19 s). The last cut was therefore a failed Newton
+   iteration at the smallest step, not a cut by the truncation error, and the singular-matrix warnings just
+   before each stop are those iterations: the matrix was singular at every step that was tried. ngspice-45
+   names no node for that failure, so it prints "cause unrecorded". The warnings name a different node in each
+   run (en1, en2, the capacitor node of a delay cell, a comparator plate, a DAC node of integ1, the inner node
+   of a ladder resistor). A matrix that stays singular at a step of 1e-19 s, where every capacitance dominates
+   its node, points to a node that has no capacitance at that instant or to an entry that is not a number. The
+   element itself was not found: this ngspice build reports neither.
+
+   Whole 200-clock sines at fast were then run on copies of the deck of commit d1cb88d, one change each (plain
+   ngspice, one thread each, up to twelve simulations sharing the 8 cores; schematic with the extracted integ1):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 60
+
+      * - Change to the copy (fast)
+        - Outcome
+      * - maxord 1
+        - stopped at 5.871 us, 11.4 ns after a CLK rise
+      * - reltol 5e-4
+        - stopped at 24.416 us, 2.4 ns after a CLK fall
+      * - trap in place of gear
+        - stopped at 46.106 us, 12.3 ns after a CLK rise
+      * - reltol 1e-4
+        - held, 911 points a clock and 6,217 CPU s, no conservation miss
+      * - ``cshunt=1e-15``, 1 fF from every node to ground
+        - held, 501 points a clock and 3,514 CPU s, no conservation miss
+
+   cshunt puts a floor of 1 fF under every node, which is less than the wire of any drawn net, and costs no
+   time points. All the runs of this paragraph and the next are of the schematic with the extracted integ1.
+   With it the DC runs at fast held all four inputs: 0.193 and 0.089% FS at +0.9 and -0.9 FS,
+   +1.000 and -1.000 FS at +1.1 and -1.1 FS, 481 to 492 points a clock, no conservation miss. At slow +1.1 and
+   -1.1 FS held, but +0.9 FS stopped at 0.5316 us as VDDSW rose and -0.9 FS at 18.384 us, 24.6 ns after a CLK
+   rise, each after singular-matrix warnings at the inner node of the quantizer's top ladder resistor (xr15).
+   A copy of the first of these, which stops in 42 s, ran past the stop with a floor of 0.1, 3 or 10 fF in
+   place of 1 fF or with rshunt 1e12 added, so it is again one event of the step history. These were signoff
+   sim runs of signoff/fullscale/fullscale.toml on copies with the option. The committed decks without it
+   (make fullscale on commit d1cb88d) had held all four inputs at slow (0.107 and 0.065% FS, +1.000 and
+   -1.000 FS) and +0.9 FS at fast (0.205% FS), and stopped at fast on -0.9, +1.1 and -1.1 FS (2.355, 7.433
+   and 8.215 us, 11.4 to 12.6 ns after a CLK rise).
+
+   The sine with the floor stopped at tt, however, at 25.407 us, 16.8 ns after a CLK rise (signoff sim of a copy
+   of the bench with the option), after a singular-matrix warning at the noise node of a tap switch of
+   comparator 7. That node belongs to the kit's PSP model. With induced gate noise on (swign = 1 in every
+   model card of the kit) each device carries an internal node NOI with a conductance of 1/mig, where mig is
+   divided by the ideal channel conductance, so in a device far in cut-off the entries of that row can
+   underflow or stop being numbers. The node holds 0 V in a transient and matters only to a noise analysis.
+   Copies were run with the switch turned off in all 1,110 device models of the deck (an altermod of swign to 0
+   before the run). The 42 s copy of the wake-up stop at slow ran past it, and the sine at tt with the floor ran
+   past its stop at 25.407 us to beyond 28 us, where its end was not awaited. The sine at fast without the floor, however, stopped at 18.7614 us, the
+   instant of the deck with the kit's cards, so the noise node is not the cause of the stops at fast. What
+   makes the matrix singular there is still not known.
+
+   The sine at slow with the floor was not run to its end either. Neither the floor nor the noise switch is
+   adopted, because each trades one stop for another or leaves the
+   stop at fast, so the committed decks keep the time stepping above. The sine at fast and the DC runs that
+   stop stand in signoff/pending.
 
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
@@ -568,6 +629,14 @@ CPU time of the whole-circuit run
    The deck asked ngspice for ``rusage cputime``, which printed nothing in a batch run under the bench, so no
    CPU time was recorded (the .ci/run of commit b1c0b1e). The bench now takes the CPU time of the ngspice process from the operating system
    and prints it with the number of time points.
+
+make benchmark on a bench with pending rows
+   make benchmark on commit d1cb88d ran the typical sine to its end (3,396 CPU s, 508.9 points a clock,
+   0.096% FS) and then failed, because it took signoff sim's exit status as the run's: signoff sim exits
+   non-zero while any row of the bench is unmet or has no value, and the modulator bench holds the agreement
+   row, which has no value until the model is built. The target now keeps the log whatever the exit status,
+   and fails unless the run printed its three figures and met its function row; which rows may stay unmet is
+   left to signoff run and signoff/pending.
 
 First integrator, drawn
 -----------------------

@@ -70,22 +70,24 @@ Every whole-circuit run starts from a converged operating point: each capacitor 
 power-down, and the modulator and wakeup benches fail on a failed operating point. The encoder runs whole in
 d_cosim, with the comparator outputs registered on a strobe from clockgen. The sine at fast still stops with a
 time step too small at 18.761 us, 11.4 ns after a CLK rise and before phic rises, so function and
-code_conservation have no value there and stand in signoff/pending. The stop was traced to clockgen, where an edge switches the
-bottom device of a stacked gate (doc/design_notes.rst, Stops at fast, traced to clockgen). Its
-cause is not yet known, and it is not mended. In the .ci/run of commit 016520f (clean
-clone, 8 cores, empty HOME; passed in 3,068 s) the sine ran to its end at tt and slow at 509 and 492 points a
-clock in 2,868 and 2,662 CPU s, tracking within 0.096 and 0.084% FS with no conservation miss, against the goal
-of 30 CPU minutes for the typical run. In the .ci/run of commit 997e9d7 the sine at fast ran at 505 points a
-clock and 21.6 CPU s a clock until it stopped, so a whole 200-clock run at fast would cost about 73 CPU minutes
-under CI's load. `make benchmark` has not been run on this tree.
+code_conservation have no value there and stand in signoff/pending. Every stop ends on a Newton iteration that
+fails at the smallest step with a singular matrix. Copies of the deck ran the sine at fast to its end with a
+1 fF floor on every node (which then stopped the sine at tt) or with reltol 1e-4 (1.8 times the cost). Neither
+is in the committed decks, and the cause is not known (doc/design_notes.rst, Stops at fast and a capacitance
+floor). In the .ci/run of commit
+016520f (clean clone, 8 cores, empty HOME; passed in 3,068 s) the sine ran to its end at tt and slow at 509 and
+492 points a clock in 2,868 and 2,662 CPU s, tracking within 0.096 and 0.084% FS with no conservation miss,
+against the goal of 30 CPU minutes for the typical run. `make benchmark` on commit d1cb88d, with up to eleven
+other simulations sharing the 8 cores, gave 3,396 CPU s, 508.9 points a clock and 0.096% FS (schematic, with the
+extracted integ1). A copy of the sine deck at fast with a 1 fF floor on every node ran to its end in 3,514 CPU s at
+501 points a clock (plain ngspice run of the copy, schematic with the extracted integ1).
 
 The DC runs at plus and minus 0.9 and 1.1 FS, 48 clocks after release at slow and fast, stay outside CI for
-their cost (`make fullscale`, signoff/fullscale/fullscale.toml). Copies of their decks with the committed time
-stepping and the former d_lut swappers held all four inputs at slow: decimated means of 0.8989, -0.8994, +1.000
-and -1.000 FS, no conservation miss (signoff sim runs, extracted integ1). With trtol 1 (.ci/run of commit e20dd25)
-+0.9 FS at fast gave 0.8979 FS, and +0.9 FS at slow and +1.1 FS at fast stopped with a time step too small.
-`make fullscale` has not been run on the committed decks. The time-step trials, failures included, are in
-doc/design_notes.rst (Time stepping from a converged operating point).
+their cost (`make fullscale`, signoff/fullscale/fullscale.toml). `make fullscale` on commit d1cb88d (schematic, with the
+extracted integ1) met all four inputs at slow (decimated means within 0.107 and 0.065% FS of +0.9 and -0.9 FS, +1.000 and -1.000 FS for +1.1 and
+-1.1 FS, no conservation miss) and +0.9 FS at fast (0.205% FS). At fast -0.9, +1.1 and -1.1 FS stopped with a
+time step too small, like the sine. The time-step trials, failures included, are in doc/design_notes.rst (Time
+stepping from a converged operating point, and Stops at fast and a capacitance floor).
 
 Rows that are not built stand in `signoff/pending` with their reasons, as do the rows that are missed and the
 items of the corner closure that are still open.
