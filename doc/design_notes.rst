@@ -607,9 +607,20 @@ Stops at fast and a capacitance floor
    instant of the deck with the kit's cards, so the noise node is not the cause of the stops at fast. What
    makes the matrix singular there is still not known.
 
-   The sine at slow with the floor was not run to its end either. Neither the floor nor the noise switch is
-   adopted, because each trades one stop for another or leaves the
-   stop at fast, so the committed decks keep the time stepping above. The sine at fast and the DC runs that
+   Last, both changes were put in together: the 1 fF floor in the sine and DC decks and the noise switch
+   turned off in all 1,110 device models (signoff sim runs of copies, one thread each, schematic with the
+   extracted integ1). The DC runs at fast held all four inputs (0.193 and 0.089% FS at +0.9 and -0.9 FS,
+   +1.000 and -1.000 FS at +1.1 and -1.1 FS), and at slow +0.9, +1.1 and -1.1 FS held (0.059% FS, +1.000 and
+   -1.000 FS), each at 474 to 493 points a clock and about 870 to 900 CPU s, with no conservation miss. At
+   slow, however, -0.9 FS stopped at 18.384 us, the instant of the floor alone, after singular-matrix warnings
+   at the inner node of the quantizer's ladder resistor xr2, and the sine stopped at 10.9623 us, after warnings
+   at the inner node of xr13. That node is an internal node of the kit's rppd model. A lone rppd swept from
+   -200 to 200 V on every terminal gave numbers at every point (a DC sweep), so the model is not shown at fault
+   either. The sines at tt and fast with both changes were not run to their end. The combination trades the
+   stops at fast for stops at slow.
+
+   Neither the floor, the noise switch nor both together are adopted, because each trades one stop for
+   another or leaves the stop at fast, so the committed decks keep the time stepping above. The sine at fast and the DC runs that
    stop stand in signoff/pending.
 
 Long decoupling devices
