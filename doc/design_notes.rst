@@ -277,7 +277,47 @@ Comparator offset on its own taps
    and 10.9 mV at tt, slow and fast and comparator 4 reads 8.05 mV at fast, against the 8 mV row (signoff sim of
    comparator_offset at each corner, 5 samples, schematic). The former one-tap bench gave 5.1 mV rms over all
    eight. Five samples give each spread to about 35%, so the worst of eight reads high, but the misses stand in
-   signoff/pending until the comparator is resized or more samples show otherwise.
+   signoff/pending.
+
+   Resizing was then tried on copies, one change set each, by signoff sim runs of comparator_offset (5 samples,
+   schematic, one thread each). The mismatch draws follow the seed and the device, so the same sample of two
+   copies can be compared: comparator 7's fourth sample read -14.1 to -15.3 mV at tt in every copy. The
+   worst comparator's spread, in mV:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
+
+      * - Comparator as changed
+        - Worst spread (comparator)
+      * - as committed: latch NMOS 2 x 0.36 um, pair 4 x 0.5 um, 19 fF plates
+        - 9.63 (7), 9.60 (7), 10.88 (7) at tt, slow, fast
+      * - a: latch NMOS 4 x 0.72 um
+        - 7.47 (4), 6.99 (4), 8.54 (4) at tt, slow, fast; decision 2.40 ns at slow (comparator_decision)
+      * - a and latch PMOS 4 x 0.52 um
+        - 7.63 (7) at tt
+      * - a and output inverters at twice the width and length
+        - 7.27 (4) at tt
+      * - a with both of the last two
+        - 7.39 (4) at tt from 4 samples: the third stopped at 0.64 ns with a time step too small, as the supply
+          ramp began
+      * - a and pair 8 x 0.5 um
+        - 8.03 (4) at fast; at tt the fifth sample stopped at 0.64 ns in the same way, and the other four give
+          8.07 (4)
+      * - a, pair 8 x 0.5 um and 37.5 fF plates (5 x 5 um)
+        - 5.26 (7), 5.90 (4) at tt, fast; decision 2.59 ns at slow
+
+   Earlier copies at tt on the same seeds, read as the rms over all eight comparators, gave 5.26 mV for a,
+   6.29 mV for a latch NMOS of 2.8 x 0.5 um and 6.80 mV for a with a pair of 8 x 0.25 um, against 6.26 mV as
+   committed. So the latch PMOS, the output inverters and the pair's area move the offset by less than the
+   sampling of five draws, and the plate size moves it most: a larger plate loses less of the input to the
+   pair's gates, so every device behind the gates counts for less at the input. Two of these changes cost
+   elsewhere. With a alone the 200-clock sine at tt stopped with a time step too small at 12.126 us (signoff
+   sim of the modulator bench, extracted integ1; the sine at slow held at 0.084% FS). The 37.5 fF plates double
+   the quantizer's load on v2, to 8 x 38 fF a side, and int2_step then settled in 237.5 ns at slow against the
+   195.3 ns of int2_settling (185 ns with 8 x 20 fF); ota2_loop and ota2_hold at fast kept their margins (89.3 and
+   76.8 degrees). So the larger plate waits for an OTA2 that settles 300 fF in time, and none of the changes is
+   adopted: comparators 7 and 4 stand in signoff/pending with these figures.
 
 Logic
 -----

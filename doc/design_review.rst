@@ -229,7 +229,8 @@ inputs and time-step settings. Those runs were made outside the project on the e
      - Each comparator on its own taps, ramped both ways, with the offset as the mid-point and the hysteresis
        printed.
      - Rows comparator_offset0 to comparator_offset7 (spread over 5 samples of each comparator, 8 mV, every
-       corner), with the post script's tests on known trips.
+       corner), with the post script's tests on known trips. Comparators 7 and 4 miss at some corners: listed in
+       signoff/pending.
    * - 24
      - OTA1's input noise is 8.5 uV rms, and the input pair's gate capacitance makes its gain to the modulator
        input 3.6, about 31 uV against the 14 uV of the noise budget: enough for 72 dB, not for the 78 dB stretch
