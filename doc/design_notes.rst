@@ -307,17 +307,18 @@ Comparator offset on its own taps
       * - a, pair 8 x 0.5 um and 37.5 fF plates (5 x 5 um)
         - 5.26 (7), 5.90 (4) at tt, fast; decision 2.59 ns at slow
 
-   Earlier copies at tt on the same seeds, read as the rms over all eight comparators, gave 5.26 mV for a,
-   6.29 mV for a latch NMOS of 2.8 x 0.5 um and 6.80 mV for a with a pair of 8 x 0.25 um, against 6.26 mV as
-   committed. So the latch PMOS, the output inverters and the pair's area move the offset by less than the
+   Earlier copies at tt on the same seeds (signoff sim runs of comparator_offset, 5 samples, schematic), read as
+   the rms over all eight comparators, gave 5.26 mV for a, 6.29 mV for a latch NMOS of 2.8 x 0.5 um and 6.80 mV
+   for a with a pair of 8 x 0.25 um, against 6.26 mV as committed. So the latch PMOS, the output inverters and the pair's area move the offset by less than the
    sampling of five draws, and the plate size moves it most: a larger plate loses less of the input to the
    pair's gates, so every device behind the gates counts for less at the input. Two of these changes cost
    elsewhere. With a alone the 200-clock sine at tt stopped with a time step too small at 12.126 us (signoff
    sim of the modulator bench, extracted integ1; the sine at slow held at 0.084% FS). The 37.5 fF plates double
    the quantizer's load on v2, to 8 x 38 fF a side, and int2_step then settled in 237.5 ns at slow against the
-   195.3 ns of int2_settling (185 ns with 8 x 20 fF); ota2_loop and ota2_hold at fast kept their margins (89.3 and
-   76.8 degrees). So the larger plate waits for an OTA2 that settles 300 fF in time, and none of the changes is
-   adopted: comparators 7 and 4 stand in signoff/pending with these figures.
+   195.3 ns of int2_settling (signoff sim of int2_step on the copy, schematic; 185.0 ns with 8 x 20 fF in the
+   .ci/run of commit 9e292c5); ota2_loop and ota2_hold at fast kept their margins (89.3 and 76.8 degrees, signoff
+   sim of each on the copy, schematic). So the larger plate waits for an OTA2 that settles 300 fF in time,
+   and none of the changes is adopted: comparators 7 and 4 stand in signoff/pending with these figures.
 
 Logic
 -----

@@ -89,9 +89,11 @@ extracted integ1) met all four inputs at slow (decimated means within 0.107 and 
 time step too small, like the sine. The time-step trials, failures included, are in doc/design_notes.rst (Time
 stepping from a converged operating point, and Stops at fast and a capacitance floor).
 
-Comparators 7 and 4 miss the 8 mV offset row (9.63 mV at tt, 10.88 mV at fast for comparator 7, the runs of the
-table above). Six resizings were tried on copies, and the one that met, 37.5 fF plates with a wider pair, doubles
-the load on v2 so that int2_step missed int2_settling at slow (doc/design_notes.rst, Comparator offset on its own taps).
+Comparators 7 and 4 miss the 8 mV offset row (schematic, .ci/run of commit 9e292c5: 9.63 mV at tt and 10.88 mV
+at fast for comparator 7, as in the table above, and 8.05 mV at fast for comparator 4). Eight
+resizings were tried on copies (signoff sim, schematic), and the one that met, 37.5 fF plates with a wider pair,
+doubles the load on v2 so that int2_step missed int2_settling at slow (doc/design_notes.rst, Comparator offset on
+its own taps).
 
 Rows that are not built stand in `signoff/pending` with their reasons, as do the rows that are missed and the
 items of the corner closure that are still open.
