@@ -1,4 +1,4 @@
-"""DAC1 unit weights and cs1 from the dac1_units bench's currents into the summing nodes and vcm."""
+"""DAC1 unit weights, cs1 and the summing-node capacitances from the dac1_units bench's ammeter currents."""
 
 import math
 import os
@@ -6,9 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+from weldsm import spice_data
+
 UNITS = 8
 ZERO_CODE = 1
-CS1_PLOTS = {"cs1p": 10, "cs1n": 11}
+SUM_PHI2 = 10
+SUM_PHI1 = 11
+FB_DRIVEN = 12
+CS1_PLOTS = {"cs1p": 13, "cs1n": 14}
 
 
 def read(path):
@@ -40,41 +45,60 @@ def read(path):
 
 
 def charge(frequency, currents, plot, source):
-    """Charge that the ammeter passes out of its node for one volt on the driven source, in F."""
+    """Charge that flows from the ammeter's node into the ammeter for one volt of drive, in F. The bench puts
+    each ammeter's plus end on the node that it holds."""
     name = f"ac{plot}.{source}#branch"
     if name not in currents:
         raise ValueError(f"the record has no {name}")
-    return -currents[name].imag / (2 * math.pi * frequency)
+    return currents[name].imag / (2 * math.pi * frequency)
+
+
+def differential(frequency, currents, plot):
+    """Charge into sump less charge into sumn."""
+    return charge(frequency, currents, plot, "vmsp") - charge(frequency, currents, plot, "vmsn")
 
 
 def measure(frequency, currents):
-    """Each unit's differential weight (sump's charge less sumn's, against code zero) and cs1 on each side."""
-    zero_p = charge(frequency, currents, ZERO_CODE, "vmsp")
-    zero_n = charge(frequency, currents, ZERO_CODE, "vmsn")
-    weights = np.array([(charge(frequency, currents, ZERO_CODE + 1 + unit, "vmsp") - zero_p)
-                        - (charge(frequency, currents, ZERO_CODE + 1 + unit, "vmsn") - zero_n)
-                        for unit in range(UNITS)])
+    """Unit weights against the all-zero code and the figures of the bench, in F and %."""
+    zero = differential(frequency, currents, ZERO_CODE)
+    weights = np.array([differential(frequency, currents, ZERO_CODE + 1 + unit) - zero for unit in range(UNITS)])
     if np.any(weights <= 0):
         raise ValueError(f"unit {int(np.argmin(weights))} weighs {weights.min() * 1e15:.4g} fF, "
                          "where code one on a unit must raise sump's charge and lower sumn's")
+
+    # driving sump up and sumn down by half a volt each draws the charge of one side's capacitance
+    cint1 = differential(frequency, currents, FB_DRIVEN)
+    phi1 = -differential(frequency, currents, SUM_PHI1)
+    phi2 = -differential(frequency, currents, SUM_PHI2)
+    capacitances = {"cint1": cint1, "sum": phi1 - cint1, "switched": phi2 - phi1}
+    for name, value in capacitances.items():
+        if value <= 0:
+            raise ValueError(f"{name} reads {value * 1e15:.4g} fF, where it must be positive")
+
     cs1 = {side: charge(frequency, currents, plot, "vmcm") for side, plot in CS1_PLOTS.items()}
     if min(cs1.values()) <= 0:
         raise ValueError(f"cs1 reads {cs1['cs1p'] * 1e15:.4g} and {cs1['cs1n'] * 1e15:.4g} fF")
+
     mean = float(np.mean(weights))
-    figures = {
+    figures = {f"weight{unit}_ff": float(weight) * 1e15 for unit, weight in enumerate(weights)}
+    figures.update({
+        "zero_code_ff": zero * 1e15,
         "weight_mean_ff": mean * 1e15,
         "unit_sigma_pct": 100 * float(np.std(weights)) / mean,
         "cs1p_ff": cs1["cs1p"] * 1e15,
         "cs1n_ff": cs1["cs1n"] * 1e15,
         "cs1_mismatch_pct": 200 * (cs1["cs1p"] - cs1["cs1n"]) / (cs1["cs1p"] + cs1["cs1n"]),
-    }
-    return weights, figures
+        "cint1_ff": cint1 * 1e15,
+        "sum_ff": capacitances["sum"] * 1e15,
+        "switched_ff": capacitances["switched"] * 1e15,
+    })
+    return figures
 
 
 def main():
-    weights, figures = measure(*read(Path(os.environ["SIGNOFF_DIR"]) / "dac1_units.data"))
-    for weight in weights:
-        print(f"weight_ff = {weight * 1e15:.6g}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    spice_data.check_operating_point(folder)
+    figures = measure(*read(folder / "dac1_units.data"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,6 +1,7 @@
 """Reading what ngspice writes: .param values of a deck, wrdata tables and errors in a log."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -59,6 +60,15 @@ def errors(log_text):
 def operating_point_failed(log_text):
     """True where every stepping method failed and ngspice fell back to a transient operating point."""
     return bool(re.search(r"(?im)^\s*(warning: )?source stepping failed|^\s*note: transient op started", log_text))
+
+
+def check_operating_point(folder):
+    """Fails unless the run.log in folder shows that every operating point converged."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{log} is missing, so the operating point can't be checked")
+    if operating_point_failed(log.read_text(errors="replace")):
+        raise ValueError(f"an operating point did not converge and ngspice fell back to a transient one; see {log}")
 
 
 def junction_areas(log_text):
