@@ -761,6 +761,42 @@ DAC1 units on the extraction
    against 0.588% for the single-ended reading of the same extraction. The remaining spread is the drawn wiring,
    which the hand-drawn integ1 must bring under 0.1%.
 
+The vrefn half of the DAC1 units
+   dac1_units drove vrefp alone and held vrefn at ac ground, so a unit's switches to vrefn carried no signal and
+   a unit whose n plate never reached vrefn weighed the same as the others. The bench now drives vrefp and vrefn
+   in antiphase by half a volt each, and each weight is the change of the differential charge per volt of
+   vrefp - vrefn. In a copy of commit f585ec9 with xgn3 (unit 3's n-plate switch to vrefn) deleted and the layout
+   redrawn, unit 3 read 373.8 fF against 505.3 fF on the intact drawing, with the other seven at 506.7 to
+   511.8 fF (signoff sim of dac1_units at tt, no mismatch, extracted integ1). The floating plate's own wiring keeps
+   it a little under the three quarters of an ideal unit.
+
+Operating points of dac1_units at slow
+   At slow all ten integrating-phase analyses of dac1_units fell back to a transient operating point, because the
+   Cs1 bottom plates, joined by phi2d, and the CMFB control node of OTA1 hold charge only. The bench gives each a
+   10 MOhm path, the control node to its switched-capacitor steady state as in the loop benches, and every
+   operating point now converges in gmin stepping at tt, slow and fast (signoff sim of dac1_units, commit
+   f585ec9, extracted integ1). sum_ff at slow read 2,761 fF from the transient operating points and reads
+   2,719 fF now.
+
+Settling from a short deck
+   int1_step stretches one phi2 to 2 us and took 539 CPU s at tt and 997 s at slow (signoff sim on the tree of
+   commit d42f1f6, extracted integ1). int1_settle runs two clocks from a reset in phi1 and reads the tail from
+   successive differences, so it needs no final value. Its phases come from sources at clockgen's edge times,
+   which a copy of clockgen_phases that also printed each edge's delay from its CLK edge gave at tt, slow and fast
+   (signoff sim, schematic clockgen), and the corner's supply picks its timing. It took 64 CPU s at tt, 75 s at
+   slow and 64 s at fast with the machine fully loaded (signoff sim of int1_settle, commit 3fe23e5, extracted
+   integ1). It settles in 86.2 ns at tt and 137.7 ns at slow, against 86.0 and 132.4 ns in int1_step. At slow its
+   phi2 rises 11.0 ns after the CLK fall, 1.2 ns later than clockgen drives it in int1_step, whose phases carry
+   the two integrators' switches in place of the 1 pF of clockgen_phases. The rest of the difference was not
+   traced. At slow the output overshoots its final value by 5.3 mV after slewing and the tail approaches it from
+   the far side, which the first version of the measurement, written for a tail from one side, refused as a tail
+   of one difference. The tail is now the run of differences whose local time constant lies within 20% of that of
+   the last six before the noise floor. At the start of the transfer the output first moves 123 to 143 mV against
+   the step before it slews. Below the floor of the tail the output drifts back against the step by 0.05 to 0.2
+   uV/ns at the end of the half period, decaying with about 45 to 57 ns, while its common mode rises by 15 to 30
+   mV through the phase. Taken as a tail of its own, the drift would leave a further 24 to 71 ppm of the step at
+   the opening of phi2. Its cause was not traced, and residual_ppm is that of the main tail alone.
+
 Fast sine run on the extraction
    In the .ci/run of commit e6b13ca the sine run at fast ended, but the bench's reader refused its record
    because the time did not increase. The record held four samples at 33.207125 us with equal printed times:
