@@ -32,12 +32,14 @@ STUCK_WEIGHT_FF = 374.35
 STUCK_OTHERS_FF = 499
 
 
-def plate_charges(code, p_plates, n_plates, stuck=None):
+def plate_charges(code, p_plates, n_plates, stuck=None, crossed=None):
     """Charges into sump and sumn with vrefp at +0.5 and vrefn at -0.5, in fF."""
     sump = sumn = 5 * 0.5 + 3 * -0.5
     for unit, (p_plate, n_plate) in enumerate(zip(p_plates, n_plates)):
         p_level = 0.5 if code[unit] else -0.5
         n_level = -p_level
+        if unit == crossed:
+            p_level = -p_level
         if code[unit] and unit == stuck:
             n_level = 0
         sump += p_plate * p_level + 0.7 * n_level
@@ -52,7 +54,7 @@ def summing_drive(extra=(0, 0)):
     return -(0.5 * load_p + SUM_COUPLING_FF), 0.5 * load_n + SUM_COUPLING_FF
 
 
-def case_text(garbled=False, stuck=None):
+def case_text(garbled=False, stuck=None, crossed=None):
     """The bench's table for the plates above. Each current carries a small real part, which the measurement
     must ignore."""
     if stuck is None:
@@ -60,7 +62,7 @@ def case_text(garbled=False, stuck=None):
     else:
         p_plates = n_plates = [250] * 8
     codes = [[0] * 8] + [[int(unit == k) for unit in range(8)] for k in range(8)]
-    charges = [plate_charges(code, p_plates, n_plates, stuck) for code in codes]
+    charges = [plate_charges(code, p_plates, n_plates, stuck, crossed) for code in codes]
     charges += [summing_drive(SWITCHED_FF), summing_drive(), (0.5 * CINT_FF[0], -0.5 * CINT_FF[1])]
     currents = []
     for plot, (sump, sumn) in enumerate(charges, start=1):
@@ -125,6 +127,14 @@ def test_n_plate_that_stays_off_vrefn_weighs_three_quarters():
     others = [weight for unit, weight in enumerate(weights) if unit != STUCK_UNIT]
     assert others == pytest.approx([STUCK_OTHERS_FF] * 7, abs=1e-4)
     assert weights[STUCK_UNIT] / STUCK_OTHERS_FF == pytest.approx(0.75, abs=0.002)
+
+
+def test_unit_with_crossed_p_plate_is_a_figure(tmp_path):
+    # unit 3's p plate moves against its n plate, so the unit carries only its couplings
+    (tmp_path / "dac1_units.data").write_text(case_text(crossed=3))
+    figures = dac1_units_post.measure(*dac1_units_post.read(tmp_path / "dac1_units.data"))
+    assert figures["weight3_ff"] == pytest.approx(N_PLATES_FF[3] - P_PLATES_FF[3] - 0.7 + 0.3, abs=1e-4)
+    assert figures["weight2_ff"] == pytest.approx(WEIGHTS_FF[2], abs=1e-4)
 
 
 def test_swapped_summing_nodes_fail():

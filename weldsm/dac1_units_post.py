@@ -62,9 +62,11 @@ def measure(frequency, currents):
     """Unit weights against the all-zero code and the figures of the bench, in F and %."""
     zero = differential(frequency, currents, ZERO_CODE)
     weights = np.array([differential(frequency, currents, ZERO_CODE + 1 + unit) - zero for unit in range(UNITS)])
-    if np.any(weights <= 0):
-        raise ValueError(f"unit {int(np.argmin(weights))} weighs {weights.min() * 1e15:.4g} fF, "
-                         "where code one on a unit must raise sump's charge and lower sumn's")
+    # One unit may weigh nothing or less, and is then a figure. A whole dac that moves the wrong way is a
+    # record with its summing nodes crossed.
+    if not np.sum(weights) > 0:
+        raise ValueError(f"the eight units weigh {np.sum(weights) * 1e15:.4g} fF together, "
+                         "where raising the code must raise sump's charge and lower sumn's")
 
     # driving sump up and sumn down by half a volt each draws the charge of one side's capacitance
     cint1 = differential(frequency, currents, FB_DRIVEN)
