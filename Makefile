@@ -3,7 +3,7 @@ BUILD := build
 LOGIC_SEED ?= 1
 OUT ?= $(BUILD)/encoder_reset
 
-.PHONY: all setup tables logic layout layout-png encoder-reset sim benchmark fullscale crossings test clean
+.PHONY: all setup tables logic layout layout-png encoder-reset sim benchmark fullscale crossings comparator-spread test clean
 
 all: tables logic layout
 
@@ -72,6 +72,22 @@ fullscale: setup all
 	done; wait
 	grep -h "^row " $(BUILD)/fullscale/*.log | tee $(BUILD)/fullscale/rows.txt
 	test $$(grep -c ", met " $(BUILD)/fullscale/rows.txt) -eq 16
+
+# each comparator's own threshold spread over fixed-seed samples at every corner, outside CI for its run time.
+# signoff sim exits non-zero while a row of the bench is unmet, so the spread script alone judges that every
+# sample ran.
+SPREAD_SAMPLES ?= 25
+SPREAD_CORNERS := tt slow fast
+
+comparator-spread: setup all
+	rm -rf $(BUILD)/comparator_spread && mkdir -p $(BUILD)/comparator_spread
+	for corner in $(SPREAD_CORNERS); do \
+		signoff sim signoff/weldsm.toml quantizer_thresholds --samples $(SPREAD_SAMPLES) --corner $$corner -j 3 \
+			--out $(BUILD)/comparator_spread/$$corner > $(BUILD)/comparator_spread/$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) -m weldsm.comparator_spread $(BUILD)/comparator_spread --samples $(SPREAD_SAMPLES) --corners $(SPREAD_CORNERS) \
+		> $(BUILD)/comparator_spread/spread.txt
+	cat $(BUILD)/comparator_spread/spread.txt
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 crossings: setup all
