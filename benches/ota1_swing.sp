@@ -62,49 +62,31 @@ rctl ctlq xdut.xota.ctl 10meg
 .control
 set num_threads=1
 
-* offsets that hold outp - outn at +swing and -swing, coarse then fine
-dc vofs 0 20m 10u
+* Offsets that hold outp - outn at -swing, 0 and +swing, from one coarse sweep and a fine one about
+* each. With mismatch the offset of a sample moves all three, so the sweeps span both signs.
+dc vofs -20m 20m 40u
 let vd = v(outp) - v(outn)
+meas dc coarse_neg when vd=-swing cross=1
+meas dc coarse_mid when vd=0 cross=1
 meas dc coarse_pos when vd=swing cross=1
+let fine_neg_start = coarse_neg - 10u
+let fine_neg_stop = coarse_neg + 10u
+set fine_neg_start = "$&fine_neg_start"
+set fine_neg_stop = "$&fine_neg_stop"
+let fine_mid_start = coarse_mid - 10u
+let fine_mid_stop = coarse_mid + 10u
+set fine_mid_start = "$&fine_mid_start"
+set fine_mid_stop = "$&fine_mid_stop"
 let fine_pos_start = coarse_pos - 10u
 let fine_pos_stop = coarse_pos + 10u
 set fine_pos_start = "$&fine_pos_start"
 set fine_pos_stop = "$&fine_pos_stop"
-dc vofs 0 -20m -10u
-let vd = v(outp) - v(outn)
-meas dc coarse_neg when vd=-swing cross=1
-let fine_neg_start = coarse_neg + 10u
-let fine_neg_stop = coarse_neg - 10u
-set fine_neg_start = "$&fine_neg_start"
-set fine_neg_stop = "$&fine_neg_stop"
-dc vofs $fine_pos_start $fine_pos_stop 0.05u
-let vd = v(outp) - v(outn)
-meas dc ofs_pos when vd=swing cross=1
-set ofs_pos = "$&ofs_pos"
-dc vofs $fine_neg_start $fine_neg_stop -0.05u
+
+* fine sweep about each point, then the small-signal gain at 10 Hz there
+dc vofs $fine_neg_start $fine_neg_stop 0.1u
 let vd = v(outp) - v(outn)
 meas dc ofs_neg when vd=-swing cross=1
 set ofs_neg = "$&ofs_neg"
-
-* small-signal gain at 10 Hz at each point
-alter vofs dc = 0
-op
-let held = 1e3 * (v(outp) - v(outn))
-set held_mid = "$&held"
-ac dec 10 10 100
-let gain = db((v(outp) - v(outn)) / (v(sumn) - v(sump)))
-let gain0 = gain[0]
-set gain_mid = "$&gain0"
-
-alter vofs dc = $ofs_pos
-op
-let held = 1e3 * (v(outp) - v(outn))
-set held_pos = "$&held"
-ac dec 10 10 100
-let gain = db((v(outp) - v(outn)) / (v(sumn) - v(sump)))
-let gain0 = gain[0]
-set gain_pos = "$&gain0"
-
 alter vofs dc = $ofs_neg
 op
 let held = 1e3 * (v(outp) - v(outn))
@@ -113,6 +95,32 @@ ac dec 10 10 100
 let gain = db((v(outp) - v(outn)) / (v(sumn) - v(sump)))
 let gain0 = gain[0]
 set gain_neg = "$&gain0"
+
+dc vofs $fine_mid_start $fine_mid_stop 0.1u
+let vd = v(outp) - v(outn)
+meas dc ofs_mid when vd=0 cross=1
+set ofs_mid = "$&ofs_mid"
+alter vofs dc = $ofs_mid
+op
+let held = 1e3 * (v(outp) - v(outn))
+set held_mid = "$&held"
+ac dec 10 10 100
+let gain = db((v(outp) - v(outn)) / (v(sumn) - v(sump)))
+let gain0 = gain[0]
+set gain_mid = "$&gain0"
+
+dc vofs $fine_pos_start $fine_pos_stop 0.1u
+let vd = v(outp) - v(outn)
+meas dc ofs_pos when vd=swing cross=1
+set ofs_pos = "$&ofs_pos"
+alter vofs dc = $ofs_pos
+op
+let held = 1e3 * (v(outp) - v(outn))
+set held_pos = "$&held"
+ac dec 10 10 100
+let gain = db((v(outp) - v(outn)) / (v(sumn) - v(sump)))
+let gain0 = gain[0]
+set gain_pos = "$&gain0"
 
 let dc_gain_mid_db = $gain_mid
 let dc_gain_pos_db = $gain_pos
@@ -125,7 +133,9 @@ let held_pos_mv = $held_pos
 let held_neg_mv = $held_neg
 let ofs_pos_uv = 1e6 * $ofs_pos
 let ofs_neg_uv = 1e6 * $ofs_neg
+let ofs_mid_uv = 1e6 * $ofs_mid
 echo "ofs_pos_uv = $&ofs_pos_uv"
+echo "ofs_mid_uv = $&ofs_mid_uv"
 echo "ofs_neg_uv = $&ofs_neg_uv"
 echo "held_pos_mv = $&held_pos_mv"
 echo "held_neg_mv = $&held_neg_mv"
@@ -137,6 +147,9 @@ echo "dc_gain_neg_db = $&dc_gain_neg_db"
 let held_error = abs(held_pos_mv - 1e3 * swing)
 if abs(held_neg_mv + 1e3 * swing) > held_error
   let held_error = abs(held_neg_mv + 1e3 * swing)
+end
+if abs($held_mid) > held_error
+  let held_error = abs($held_mid)
 end
 if held_error < 2
   echo "dc_gain_min_db = $&dc_gain_min_db"

@@ -48,7 +48,7 @@ def test_compose_drops_the_cells_that_the_netlist_gives():
 def test_inner_nets_of_a_drawn_cell_take_their_extracted_names():
     netlist = (".subckt integ1 a b\nX46 xota_ap phi1 xota_ctl vss sg13_lv_nmos w=1u\n.ends integ1\n"
                ".subckt integ2 a b\nxota a b c ota2\n.ends\n")
-    deck = ("* title\nxdut a b integ1\nx2 a b integ2\n"
+    deck = ("* title\nxdut a\n+ b integ1\nx2 a b integ2\n"
             "rctl q xdut.xota.ctl 10meg\ne1 q 0 vol='v(xdut.xota.ctl) + v(x2.xota.ctl)'\nrb xdut.botp 0 1\n")
     composed = model_bench.compose(deck, "h", netlist, "n")
     assert "rctl q xdut.xota_ctl 10meg" in composed

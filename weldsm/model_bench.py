@@ -42,12 +42,13 @@ BLOCKS = {
     "quantizer_thresholds": Block("quantizer_thresholds.sp", tuple(f"threshold{k}_mv" for k in range(model.UNITS))),
 }
 
-# post scripts of the decks, on each block's own folder
+# post scripts of the decks, on each block's own folder and deck
 POSTS = {
-    "dac1_units": lambda folder, vdd: dac1_units_post.measure(*dac1_units_post.read(folder / "dac1_units.data")),
-    "int1_settle": lambda folder, vdd: int1_settle_post.measure(
+    "dac1_units": lambda folder, deck_text, vdd: dac1_units_post.measure(*dac1_units_post.read(folder / "dac1_units.data")),
+    "int1_settle": lambda folder, deck_text, vdd: int1_settle_post.measure(
         spice_data.table(folder / "int1_settle.data", int1_settle_post.VECTORS)),
-    "quantizer_thresholds": lambda folder, vdd: quantizer_post.figures(folder, vdd),
+    "quantizer_thresholds": lambda folder, deck_text, vdd: quantizer_post.measure(
+        quantizer_post.read(folder), spice_data.parameters(deck_text), vdd),
 }
 
 
@@ -62,7 +63,7 @@ def subcircuits(netlist_text):
 def flatten_references(text, cells):
     """Inner nets of a drawn cell by their extracted names: Magic flattens xdut.xota.ctl to xdut.xota_ctl."""
     instances = {}
-    for line in text.split("\n"):
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
         words = [word for word in line.split() if "=" not in word]
         if len(words) > 1 and words[0].lower().startswith("x") and words[-1].lower() in cells:
             instances[words[0].lower()] = cells[words[-1].lower()]
@@ -159,7 +160,7 @@ def measure_blocks(folder, header, netlist, vdd):
         text = (place / "run.log").read_text()
         check_log(name, text, returncode, place)
         if name in POSTS:
-            found = POSTS[name](place, vdd)
+            found = POSTS[name](place, (BENCHES / block.deck).read_text(), vdd)
             missing = [figure for figure in block.figures if figure not in found]
             if missing:
                 raise ValueError(f"the post script of {name} gives no {', '.join(missing)}")
