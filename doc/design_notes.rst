@@ -802,3 +802,33 @@ Fast sine run on the extraction
    because the time did not increase. The record held four samples at 33.207125 us with equal printed times:
    wrdata printed nine significant digits, so steps under 0.1 ps printed as one time. The benches now set numdgt to 15, and the reader keeps the last of equal times and
    fails only on a time that goes back.
+
+Model
+-----
+
+Noise gain of OTA1
+   The plan and the review of the drawn integrator referred OTA1's input noise to the modulator input with
+   (Cs1 + DAC1 + Cin)/Cs1, where Cin is the input pair's gate capacitance, which gave 3.6. The pair's gate stays
+   on the summing node in both phases, so at low frequency it carries no charge from one clock to the next. Only
+   what phi2 switches onto the summing node does (Cs1, DAC1 and the top-plate wiring). A copy of int1_offset with
+   a 1 mV source in series with OTA1's input moved the integrator's input-referred offset by 2.003 mV (signoff
+   sim at tt, schematic, commit d42f1f6). The model therefore refers OTA1's noise by switched_ff over Cs1 from
+   dac1_units (2.04 at tt on the extraction), and the pair's capacitance enters through the folded thermal term,
+   whose bandwidth is the integrating-phase loop's crossover from ota1_loop.
+
+ota1_swing with mismatch
+   ota1_swing looked for the offset that holds +0.28 V on a sweep from 0 to +20 mV and the one that holds
+   -0.28 V on a sweep from 0 to -20 mV, and read the middle gain at zero offset. With mismatch a sample's offset
+   can put both points on one side of zero, and the first sample that the model bench ran failed its measure.
+   The bench now finds all three points on one sweep over both signs and reads the middle gain at the offset
+   that holds the outputs together. At tt the figures did not move (70.573, 70.324 and 70.324 dB), and with a
+   coarser sweep the run takes 22 CPU s against 30 s (signoff sim of ota1_swing, nominal, extracted integ1).
+
+A planted dac fault that the encoder hides
+   One unit with its switch to vrefn removed weighs 0.74 of the others on the extraction (dac1_units on a copy
+   with xgn3 deleted: 373.8 fF against 505.3 fF, signoff sim at tt, commit f585ec9). In the model such a unit
+   costs about 2 dB of SNDR and leaves SFDR near 90 dB (model runs of the plan's figures with unit 3 at three
+   quarters, -3 dBFS), because the encoder shapes a unit's error like any mismatch. That fault would pass every
+   row. The planted fault crosses the gates of one unit's p-plate switches instead, so the unit adds no
+   differential charge. dac1_units_post refused a unit of zero weight as a crossed record, which would have made
+   the fault a crash rather than a figure, so it now refuses only a whole DAC that moves the wrong way.

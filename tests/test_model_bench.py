@@ -58,6 +58,16 @@ def test_inner_nets_of_a_drawn_cell_take_their_extracted_names():
         model_bench.compose("* title\nxdut a b integ1\nr1 xdut.xota.gone 0 1\n", "h", netlist, "n")
 
 
+def test_deck_parameters_are_set_once():
+    deck = "* title\n.param step=5m\n.param clocks=100\n.param steps=3\n"
+    changed = model_bench.with_parameters(deck, {"step": "20m", "clocks": "25"})
+    assert changed == "* title\n.param step=20m\n.param clocks=25\n.param steps=3\n"
+    with pytest.raises(ValueError):
+        model_bench.with_parameters(deck, {"period": "1n"})
+    with pytest.raises(ValueError):
+        model_bench.with_parameters(deck + ".param step=1m\n", {"step": "20m"})
+
+
 def test_parameters_follow_the_figures():
     values = model_bench.parameters(block_figures(), 85.0)
     assert values.temperature_c == 85.0

@@ -27,6 +27,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 class Block:
     deck: str
     figures: tuple
+    parameters: dict = dataclasses.field(default_factory=dict)
 
 
 # the figures that each block bench must print, or its post script give
@@ -39,7 +40,10 @@ BLOCKS = {
     "int1_settle": Block("int1_settle.sp", ("step_mv", "slew_v_per_us", "tau_ns", "window_ns", "residual_ppm")),
     "dac1_units": Block("dac1_units.sp", tuple(f"weight{k}_ff" for k in range(model.UNITS))
                         + ("zero_code_ff", "cs1p_ff", "cs1n_ff", "cint1_ff", "sum_ff", "switched_ff")),
-    "quantizer_thresholds": Block("quantizer_thresholds.sp", tuple(f"threshold{k}_mv" for k in range(model.UNITS))),
+    # A 20 mV ramp step resolves each threshold to 5 mV in a quarter of the row bench's clocks. The model's
+    # SNDR moves by under 1 dB with 16 mV of random threshold spread, so the coarser step is enough here.
+    "quantizer_thresholds": Block("quantizer_thresholds.sp", tuple(f"threshold{k}_mv" for k in range(model.UNITS)),
+                                  {"step": "20m", "clocks": "25"}),
 }
 
 # post scripts of the decks, on each block's own folder and deck
@@ -79,6 +83,16 @@ def flatten_references(text, cells):
         return f"{match[1]}.{flat}"
 
     return re.sub(r"\b(x\w+)\.([\w.]+)", rename, text, flags=re.I)
+
+
+def with_parameters(deck_text, values):
+    """The deck with each named .param line set to its value; each must be set exactly once."""
+    for name, value in values.items():
+        deck_text, count = re.subn(rf"(?im)^(\.param\s+{re.escape(name)}\s*=\s*)\S+\s*$",
+                                   lambda match: f"{match[1]}{value}", deck_text)
+        if count != 1:
+            raise ValueError(f"the deck sets {name} {count} times on a .param line of its own, not once")
+    return deck_text
 
 
 def compose(deck_text, header, netlist_text, netlist_path):
@@ -123,7 +137,7 @@ def run_blocks(folder, header, netlist):
     for name, block in BLOCKS.items():
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
-        deck_text = (BENCHES / block.deck).read_text()
+        deck_text = with_parameters((BENCHES / block.deck).read_text(), block.parameters)
         (place / "run.sp").write_text(compose(deck_text, header, netlist_text, netlist))
         log = open(place / "run.log", "w")
         started[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log)
@@ -160,7 +174,7 @@ def measure_blocks(folder, header, netlist, vdd):
         text = (place / "run.log").read_text()
         check_log(name, text, returncode, place)
         if name in POSTS:
-            found = POSTS[name](place, (BENCHES / block.deck).read_text(), vdd)
+            found = POSTS[name](place, with_parameters((BENCHES / block.deck).read_text(), block.parameters), vdd)
             missing = [figure for figure in block.figures if figure not in found]
             if missing:
                 raise ValueError(f"the post script of {name} gives no {', '.join(missing)}")
