@@ -21,11 +21,11 @@ rvrefn vrefn_s vrefn 5
 vvcm vcm_s 0 0.25
 rvcm vcm_s vcm 5
 
-* Only the clock path sees a power-down pulse, which sets the synchroniser. Bias and integrators
-* start awake, and rst holds the integrators for three clocks.
-vpdc pdc_s 0 pwl(0 {vdd} 50n {vdd} 51n 0)
-rpdc pdc_s pdc 1k
-vpd pd 0 0
+* PD is released for every block at once, as on the modulator pin, and rst holds the integrators
+* for three clocks. The integrators and bias start in power-down, because clockgen holds every
+* phase off there and only their clamps give the plates a dc path in the operating point.
+vpd pd_s 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+rpd pd_s pd 1k
 vrst rst_s 0 pwl(0 {vdd} {3*per+per/4} {vdd} {3*per+per/4+0.5n} 0)
 rrst rst_s rst 100
 
@@ -34,8 +34,8 @@ vclkp clkp 0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 bclk clk_s 0 v = time < tstretch ? v(clkp) : 0
 rclk clk_s clk 50
 
-xgate pdc vdd vddsw 0 powergate
-xclk clk pdc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic strobe lclk lrst vddsw vdd 0 clockgen
+xgate pd vdd vddsw 0 powergate
+xclk clk pd phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic strobe lclk lrst vddsw vdd 0 clockgen
 xbias pd rst ibias1 ibias2 vcmfb vcmo vdd 0 bias
 
 * codes 0, 8, 0 and 8 in the stretched phase, changed in mid phi1

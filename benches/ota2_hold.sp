@@ -36,6 +36,11 @@ vpd pd 0 0
 vdhi dhi 0 {vdd}
 vdlo dlo 0 0
 
+* Logic reset held, so that the comparators' wake-up precharge ties their top plates to vddsw. With
+* phi2 and lrst low those plates touch only gates, and the operating point failed at slow.
+vlrst lrst_s 0 {vdd}
+rlrst lrst_s lrst 1k
+
 * input at the output common mode of integ1 through the source resistance
 rinp inp vcmo 1k
 rinn inn vcmo 1k
@@ -49,7 +54,7 @@ rsump sump vcm 10meg
 rsumn sumn vcm 10meg
 
 * next stage: the quantizer, its front ends off v2 and on the ladder taps in phi1d
-xq outp outn vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd 0 vddsw vdd 0 quantizer
+xq outp outn vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd lrst vddsw vdd 0 quantizer
 * v2 between integ2 and the quantizer, 150 um
 xcw_v2p outp 0 cparasitic c=15f
 xcw_v2n outn 0 cparasitic c=15f
