@@ -484,6 +484,57 @@ Floating plates in power-down
    the log shows source stepping failed or a transient operating point. The clamps add 20 devices to integ1,
    which still passes DRC and LVS (signoff run of signoff/integ1.toml).
 
+Floating plates in the block benches
+   The int1_step, int2_step and int1_offset benches put only clockgen and powergate through a power-down pulse
+   at the start and held PD low on the integrators and the bias. clockgen holds every phase off in power-down,
+   so with the clamps off the plates of Cs1, Cs2 and every DAC unit touched only capacitors and off switches.
+   Dynamic and true gmin stepping and source stepping failed, and ngspice fell back to a transient operating
+   point that left those plates at 0.11 to 0.42 V in place of VCM. This happened at tt and slow in all three
+   benches, in every sample of int1_offset. At fast, where the leakage at 85 C gives the plates a path, all
+   three converged. The logs named no node, and the plates were found in the initial transient solution that
+   they print. The three benches now release one PD for every block 50 ns after the start, through
+   1 kOhm as on the modulator pin, and rst still falls three clocks later. The bias settles within 65 ns of
+   the release, long before the reset ends.
+
+   The ota2_hold bench holds phi1 with the logic reset low, where the comparators' top plates touch only the
+   gates of their input pairs, and its operating point failed at slow (-40 C). The bench now holds lrst high,
+   so the comparators' wake-up precharge ties those plates to VDDSW. They do not load v2 in phi1.
+
+   Every corner of the four benches, and every sample of int1_offset, now converges in dynamic gmin stepping
+   without source stepping or a transient operating point. ota2_hold at fast converged directly, before and
+   after. The figures below are signoff sim runs at one thread, before on commit d42f1f6 and after on commit
+   0045217, with the extracted integ1 in int1_step and int1_offset and the other blocks on their schematics.
+   int1_step took 441, 724 and 410 CPU s at tt, slow and fast against about 545, 994 and 528 s before.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Figure (before, after)
+        - tt
+        - slow
+        - fast
+      * - int1_step settling (ns)
+        - 86.01, 86.01
+        - 132.39, 132.88
+        - 66.25, 66.25
+      * - int1_step step error (%)
+        - 0.041, 0.046
+        - 0.438, 0.439
+        - 0.285, 0.301
+      * - int2_step settling (ns)
+        - 128.24, 128.25
+        - 184.98, 184.98
+        - 99.87, 99.87
+      * - int1_offset mean and sigma, 5 samples (mV)
+        - 0.255 and 0.521, 0.255 and 0.521
+        - 0.243 and 0.457, 0.244 and 0.457
+        - 0.264 and 0.579, unchanged
+      * - ota2_hold phase margins, differential and common mode (deg)
+        - 78.89 and 66.25, unchanged
+        - 80.89 and 67.01, 80.89 and 67.00
+        - 76.85 and 65.71, unchanged
+
 Time stepping from a converged operating point
    With the plates clamped, every lever was tried again on 48 clocks after release with DC inputs of +0.9, -0.9,
    +1.1 and -1.1 FS at slow and fast. The runs were signoff sim runs of copies of the bench decks (logic with the
