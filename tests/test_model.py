@@ -148,7 +148,7 @@ def test_encoder_conserves_the_code_and_bounds_each_sign_sum():
 
 def test_encoder_follows_the_rtl_bit_for_bit(tmp_path):
     compiled = tmp_path / "trace.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests" / "benches" / "encoder_trace_tb.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests" / "cases" / "encoder_trace_tb.sv"),
                     str(ROOT / "logic" / "weldsm_logic.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(compiled), "+clocks=3000"], capture_output=True, text=True, check=True)
     rows = [line.split() for line in done.stdout.split("\n") if line and line[0] in "01"]
