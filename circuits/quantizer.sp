@@ -1,22 +1,25 @@
 .subckt quantizer v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db phic t0 t1 t2 t3 t4 t5 t6 t7 pd lrst vddsw vdd vss
 
-* reference ladder, 16 segments of 2.5 kohm
-xr0 vrefn tap1 vss rppd w=1u l=9.35u b=0 $ 260 ohm/sq, 9.6 sq with the heads, 40k across 0.5 V
-xr1 tap1 tap2 vss rppd w=1u l=9.35u b=0
-xr2 tap2 tap3 vss rppd w=1u l=9.35u b=0
-xr3 tap3 tap4 vss rppd w=1u l=9.35u b=0
-xr4 tap4 tap5 vss rppd w=1u l=9.35u b=0
-xr5 tap5 tap6 vss rppd w=1u l=9.35u b=0
-xr6 tap6 tap7 vss rppd w=1u l=9.35u b=0
-xr7 tap7 tap8 vss rppd w=1u l=9.35u b=0
-xr8 tap8 tap9 vss rppd w=1u l=9.35u b=0
-xr9 tap9 tap10 vss rppd w=1u l=9.35u b=0
-xr10 tap10 tap11 vss rppd w=1u l=9.35u b=0
-xr11 tap11 tap12 vss rppd w=1u l=9.35u b=0
-xr12 tap12 tap13 vss rppd w=1u l=9.35u b=0
-xr13 tap13 tap14 vss rppd w=1u l=9.35u b=0
-xr14 tap14 tap15 vss rppd w=1u l=9.35u b=0
-xr15 tap15 vrefp vss rppd w=1u l=9.35u b=0
+* Reference ladder, 16 segments and 40 kohm. The seven segments from tap5 to tap12 are 4.2% longer than
+* the rest, so every tap pair is spread 4.2% wider than its nominal threshold: at the decision the plates'
+* kick on the taps and the latch kick through the unequal tap switches pull the thresholds 3.2% (fast)
+* to 4.8% (slow) towards zero.
+xr0 vrefn tap1 vss rppd w=1u l=9.04u b=0 $ 260 ohm/sq, 2.41 kohm with the heads
+xr1 tap1 tap2 vss rppd w=1u l=9.04u b=0
+xr2 tap2 tap3 vss rppd w=1u l=9.04u b=0
+xr3 tap3 tap4 vss rppd w=1u l=9.04u b=0
+xr4 tap4 tap5 vss rppd w=1u l=9.04u b=0
+xr5 tap5 tap6 vss rppd w=1u l=9.75u b=0 $ 2.59 kohm
+xr6 tap6 tap7 vss rppd w=1u l=9.75u b=0
+xr7 tap7 tap8 vss rppd w=1u l=9.75u b=0
+xr8 tap8 tap9 vss rppd w=1u l=9.75u b=0
+xr9 tap9 tap10 vss rppd w=1u l=9.75u b=0
+xr10 tap10 tap11 vss rppd w=1u l=9.75u b=0
+xr11 tap11 tap12 vss rppd w=1u l=9.75u b=0
+xr12 tap12 tap13 vss rppd w=1u l=9.04u b=0
+xr13 tap13 tap14 vss rppd w=1u l=9.04u b=0
+xr14 tap14 tap15 vss rppd w=1u l=9.04u b=0
+xr15 tap15 vrefp vss rppd w=1u l=9.04u b=0
 
 * tap decoupling, absorbs the plate swing at phi1d
 xcd5 tap5 vss cap_cmim w=25.8u l=25.8u $ 1p, 15 mV step from two plates, 10 ns to settle
