@@ -228,7 +228,8 @@ Tap kick at phi1d
    10 ns time constant, so 5 ns later the two taps of a comparator differ in proportion to its
    threshold. The thresholds sit low by up to 6.8 mV (typical, fast) and 12.8 mV (slow), which is a
    quantizer gain 3 to 6% low rather than an offset. 2 pF per tap gained only 2 mV at slow, so
-   1 pF was kept, and the model takes the measured thresholds.
+   1 pF was kept, and the model takes the measured thresholds. The inner ladder taps are now spread wider
+   to cancel this gain (see Threshold gain and comparator offset).
 
 First decision without a sample
    Benches that started in phi1 decided on top plates at their operating-point values, and one
@@ -318,7 +319,174 @@ Comparator offset on its own taps
    195.3 ns of int2_settling (signoff sim of int2_step on the copy, schematic; 185.0 ns with 8 x 20 fF in the
    .ci/run of commit 9e292c5); ota2_loop and ota2_hold at fast kept their margins (89.3 and 76.8 degrees, signoff
    sim of each on the copy, schematic). So the larger plate waits for an OTA2 that settles 300 fF in time,
-   and none of the changes is adopted: comparators 7 and 4 stand in signoff/pending with these figures.
+   and none of the changes is adopted: comparators 7 and 4 stand in signoff/pending with these figures. That
+   bench has since been replaced (see Thresholds on the quantizer's own wiring).
+
+Thresholds on the quantizer's own wiring
+   comparator_offset built its own copy of the ladder and of the tap wiring, so a tap wired to the wrong
+   comparator input in circuits/quantizer.sp (comparator 3 on tap9 and tap8, which moves its threshold from
+   -31.25 to +31.25 mV) failed no row. Its rows took the spread of each comparator over five samples, whose 90%
+   interval is 0.42 to 1.54 times the true sigma, so they could not resolve 8 mV. That bench, its post script
+   and its eight rows are replaced by quantizer_thresholds, which ramps v2 on the quantizer subcircuit itself.
+   v2 comes through 2 kOhm a side, rises from -250 mV in steps of 5 mV a clock for 100 clocks, turns a quarter
+   clock after a sample and falls again, so the falling samples lie half a step between the rising ones. A
+   threshold is the mid-point of its rising and falling trips, which lies within a quarter step (1.25 mV) of
+   the true one, and the hysteresis is their difference. weldsm.quantizer_post reads every t[k] at phic + 10 ns,
+   the earliest instant at which the strobe may register it, and fails on a level between 25 and 75% of VDD, on
+   a comparator that does not change its decision exactly once on each ramp and on a failed operating point.
+   quantizer_threshold_error holds the largest distance from nominal to a quarter step without mismatch, and
+   comparator_offset_rms holds the rms of the eight distances, systematic part included, averaged over five
+   samples, to 8 mV.
+
+Operating point of the threshold bench
+   The former deck started with phi2 and phi2d low, so every comparator plate floated in the operating point. At
+   slow gmin and source stepping failed and ngspice fell back to a transient operating point (signoff sim of
+   quantizer_thresholds at slow, schematic, a working copy before commit 9a8a24b). The bench now starts in phi2
+   with both high, so every plate has a DC path, and every run since converged without source stepping. The
+   NOR latches sit at their metastable point until the first decision. The fifth sample at tt took dynamic gmin
+   stepping, which converged.
+
+Cost of the threshold bench
+   The former deck took 550 CPU s at tt for one rising ramp. Its ``.tran 2n`` capped the step at 2 ns, but the
+   cap was not most of the cost. The phase sources put 13 breakpoints into each clock, and after each one
+   ngspice restarts the step at a tenth of the step before it and can only double it from there, so the edges
+   and the latch decisions take about 200 points a clock whatever the maximum step. The trials ran at tt on the
+   schematic, the full ramps as signoff sim runs of working copies before commit 9a8a24b with up to eight other
+   simulations on the machine, and the 41-clock copies as plain ngspice runs of the generated deck:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 16 14 20
+
+      * - Deck
+        - Points a clock
+        - CPU
+        - Outcome
+      * - 4 mV steps, 261 clocks, step at most 2 ns, reltol 1e-4
+        - 385
+        - 571 s
+        - thresholds -211 to 211 mV
+      * - the same with the step at most 20 ns
+        - 222
+        - 433 s
+        - the same thresholds
+      * - the same with breakpoints every ns from 202 to 214 ns
+        - 271
+        - 483 s
+        - the same thresholds
+      * - 41-clock copy, step at most 50 ns, reltol 1e-3
+        - 108
+        - 31 s
+        - the whole deck stopped (below)
+      * - the same with trap integration
+        - 99
+        - 29 s
+        - not run whole
+      * - the same with gear and chgtol 1e-15
+        - 174
+        - 58 s
+        - not run whole
+      * - the same with chgtol 1e-16
+        - 232
+        - 74 s
+        - adopted
+
+   With reltol 1e-3 alone the whole deck (5 mV steps, 201 clocks) stopped with a time step too small at
+   0.199 us at tt, 17.8 us at slow and 42.8 us at fast, with trouble at VDDSW. At tt the failed attempt came
+   0.17 ns after a phi1d edge from a step of 0.09 ns, so it was no large step across an edge. This is the failed
+   Newton attempt that ngspice 45 does not recover from with PSP103 (tool notes). chgtol = 1e-16, which already
+   holds int1_step and int1_offset, held every run since, at 232 points a clock. The tolerance moved no trip: a
+   ramp of 0.25 mV steps about threshold 3 put the rising and falling trips on the same samples (-29.875 and
+   -30.000 mV) with the 2 ns cap and reltol 1e-4, with a 50 ns cap and reltol 1e-4, and with a 50 ns cap and
+   reltol 1e-3 (plain ngspice runs of copies of the tt deck, 81 clocks). The committed bench takes 304 CPU s at
+   tt on one thread, 233 points a clock (signoff sim of quantizer_thresholds at tt, schematic, commit b1e5de7,
+   with about three other simulations on the machine), against the goal of about one CPU minute. At 1.5 s a
+   clock one minute holds 40 clocks, too few for a quarter step near 1 mV over ±250 mV in both directions, so
+   the goal is not met.
+
+Threshold gain and comparator offset
+   Without mismatch every threshold sat towards zero in proportion to its size, 3.3% at tt, 4.8% at slow and
+   3.2% at fast (least-squares gain of the eight thresholds against nominal), which is 4.84, 6.85 and 4.68 mV
+   rms over the eight. Two kicks make it. The plates' charge kicks each tap at phi1d, by 14 to 19 mV at tt
+   (tap12 to tap5), and 5 ns later at phic the pair of taps of comparator 0 is still 3.8 mV closer than nominal, and
+   5.1 mV at 205 ns once the latch has kicked them too. At slow the latch kick also drops across the tap
+   switches, whose resistance differs most there between the low and the high tap, and comparator 0's bottom
+   plates stood 6.3 mV closer than its taps at 204 ns, against 1.6 mV at tt and 0.8 mV at fast (plain ngspice
+   runs of copies of the nominal deck at each corner, three clocks, v2 at -240 mV). With mismatch the spread of
+   each comparator's threshold over the five samples, taken as the rms over the eight, was 7.1, 6.9 and 7.6 mV
+   at tt, slow and fast, so comparator_offset_rms read 8.88, 10.81 and 9.21 mV against 8 mV (signoff sim of
+   quantizer_thresholds at each corner, 5 samples, schematic, commit 9a8a24b, about 360 CPU s a run with other
+   simulations sharing the machine).
+
+   The random part comes mostly from the input pair. Its threshold-voltage mismatch is 3.9 mV at the gates (2 um^2),
+   and the top plates pass 0.75 of the bottom-plate swing to the gates, so the pair alone is about 5.2 mV at v2.
+   A copy with mismatch on the input pair alone gave 6.3 mV rms about the nominal thresholds over its 40 draws,
+   one with mismatch on the latch NMOS and PMOS alone 4.2 mV, and the circuit with every device 6.9 mV
+   (signoff sim of copies of commit 9a8a24b at tt, 5 samples, schematic). The three sets of draws differ and
+   each figure is good to about 11%, so the pair and the latch make the random part between them, the pair
+   the larger. A larger pair loses less to its own gate capacitance but only slowly (twice the area gains about
+   a tenth), and larger plates load v2 (see Comparator offset on its own taps). So the systematic part was taken
+   first. Each change below was measured on a copy of the project with the rows at the three corners, which all
+   missed (signoff sim of quantizer_thresholds, 5 samples, schematic):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 30 30
+
+      * - Change
+        - threshold_error, nominal rms (mV)
+        - comparator_offset_rms (mV)
+      * - as in commit 9a8a24b
+        - 7.5, 10, 7.5; 4.84, 6.85, 4.68 at tt, slow, fast
+        - 8.88, 10.81, 9.21
+      * - 1: ladder at a quarter of the resistance (w = 4 um, 50 uA from the reference)
+        - 5, 10, 5; 3.75, 6.79, 3.06
+        - not run to the end, since slow kept its gain error
+      * - 2: the seven inner segments 4.2% longer than the others (l = 9.75 um against 9.04 um), adopted
+        - 2.5, 2.5, 2.5; 1.25, 2.17, 1.25
+        - 6.07, 6.86, 7.10
+
+   The quarter-resistance ladder let the taps recover from the phi1d kick faster, which gained about 1 mV rms at
+   tt and fast, but at slow the latch kick through the tap switches stayed, and it would have drawn four times
+   the reference current. It is not adopted. Spreading the inner taps by the mean of the corners' gain errors
+   cancels the systematic part to within 0.8% at every corner without loading v2 or touching the comparator,
+   so int2_settling and the decision time are as before, and the ladder current is unchanged. A third change
+   was not needed. With the spread ladder the thresholds
+   are (signoff sim of quantizer_thresholds, schematic, nominal runs of the 5-sample runs of the copy, the same
+   circuit as commit b1e5de7):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 50 10 10 10 10
+
+      * - Corner
+        - Thresholds 0 to 7 (mV)
+        - threshold_error (mV)
+        - comparator_offset_rms (mV, 5 samples)
+        - Ladder (uA)
+        - Supply (uA)
+      * - tt
+        - -221.25, -156.25, -93.75, -31.25, 31.25, 93.75, 156.25, 221.25
+        - 2.5
+        - 6.07
+        - 12.66
+        - 1.09
+      * - slow
+        - -216.25, -153.75, -91.25, -31.25, 31.25, 91.25, 153.75, 216.25
+        - 2.5
+        - 6.86
+        - 11.62
+        - 0.88
+      * - fast
+        - -221.25, -156.25, -93.75, -31.25, 31.25, 93.75, 156.25, 221.25
+        - 2.5
+        - 7.10
+        - 13.89
+        - 1.69
+
+   Every hysteresis read as half a step of either sign (2.5 mV), so it is under that everywhere. Over the five
+   samples comparator 7 spread by 11.9, 12.2 and 14.8 mV at tt, slow and fast, most of it from the third
+   sample at 30 mV under its nominal threshold, and the other seven by 2.2 to 7.6 mV.
 
 Logic
 -----
