@@ -16,6 +16,10 @@ Findings 17 to 24 came from a review of the drawn first integrator. Its netlists
 were read, dac1_units was run again with mismatch off, and copies of the whole-circuit deck were run with other
 inputs and time-step settings. Those runs were made outside the project on the extracted integ1.
 
+Findings 25 to 27 came from a review of the runs that start from a converged operating point. The changes since
+the drawn integrator were read, dac1_units was run on a copy with one switch removed, and the loop's tolerance
+to threshold errors was computed with a behavioural loop of the plan, outside the project.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -77,8 +81,9 @@ inputs and time-step settings. Those runs were made outside the project on the e
      - serious
      - OTA1 in-band input noise at most 7 uV rms, folded thermal noise budgeted at 1.2e-10 V^2, and the model
        applies ((Cs1 + DAC1)/Cs1)^2 and adds the folded term, for 79.5 dB in all.
-     - Not yet built: rows sndr and sndr_stretch come with the Python model, whose tests hold the referral with
-       a known case.
+     - Rows sndr and sndr_stretch (model bench, every corner, 5 samples). The model refers OTA1's noise by the
+       capacitance that phi2 switches onto the summing node over Cs1, which dac1_units measures, and its tests
+       hold the referral and the folded term with known cases.
    * - 7
      - The logic was clocked by an inverted phi2 that no port carried, so a testbench would clock it from CLK,
        which rises before phi2 falls, and sign swaps could reach the DAC plates with their switches still closed.
@@ -115,7 +120,8 @@ inputs and time-step settings. Those runs were made outside the project on the e
        -60 dBc third harmonic leaves both rows passing while a 3 kHz input would give about 60 dB.
      - serious
      - The model's SNDR and SFDR use bin 101 of 65536 samples (3.945 kHz), so harmonics two to five fall in band.
-     - Not yet built: rows sndr, sfdr and sndr_stretch come with the Python model.
+     - Rows sndr, sfdr and sndr_stretch (model bench, every corner, 5 samples), with harmonics two to five in
+       both figures.
    * - 12
      - At slow the folding nodes of OTA1 sit at 0.369 V and its NMOS output cascodes at a VDS of 0.168 V against a
        VDSAT of 0.111 V, so an output leaves saturation 57 mV under its quiescent 0.538 V. v1 swings 0.105 V a side
@@ -228,13 +234,50 @@ inputs and time-step settings. Those runs were made outside the project on the e
      - minor
      - Each comparator on its own taps, ramped both ways, with the offset as the mid-point and the hysteresis
        printed.
-     - Rows comparator_offset0 to comparator_offset7 (spread over 5 samples of each comparator, 8 mV, every
-       corner), with the post script's tests on known trips. Comparators 7 and 4 miss at some corners: listed in
-       signoff/pending.
+     - Row comparator_offset_rms on the quantizer itself (finding 26), which replaces the rows
+       comparator_offset0 to comparator_offset7 and their bench.
    * - 24
      - OTA1's input noise is 8.5 uV rms, and the input pair's gate capacitance makes its gain to the modulator
        input 3.6, about 31 uV against the 14 uV of the noise budget: enough for 72 dB, not for the 78 dB stretch
        row.
      - minor
-     - Recorded. The model carries it.
-     - Listed in signoff/pending (ota1_noise). Rows sndr and sndr_stretch come with the model.
+     - Recorded. The model carries it. The pair's gate stays on the summing node in both phases and carries no
+       charge across the clock, so the gain is (Cs1 + DAC1 + top-plate wiring)/Cs1, 2.04 on the extraction: a
+       1 mV source in series with OTA1's input moved the integrator's input-referred offset by 2.003 mV
+       (int1_offset on a copy, schematic). The pair's capacitance narrows the loop and enters the folded term.
+     - Rows sndr and sndr_stretch (model bench). Listed in signoff/pending (ota1_noise) against the budget.
+   * - 25
+     - A ladder tap wired to the wrong comparator input passes every row. Comparator 3 on tap9 and tap8 in place
+       of tap8 and tap9 moves its threshold from -31.25 to +31.25 mV, comparator_offset keeps its own copy of the
+       tap wiring and judges spread alone, quantizer_thresholds has no row, and code conservation counts the same
+       bubble in t and d. The -6 dBFS tracking error moves only from 0.027 to 0.039% FS.
+     - serious
+     - quantizer_thresholds ramps v2 up and down on the quantizer subcircuit itself, each threshold taken as the
+       mid-point of its two trips, and the model takes its thresholds from that bench at its own corner and
+       sample.
+     - Row quantizer_threshold_error (at most a quarter of the 62.5 mV step, every corner), the post script's
+       tests with a trip one step off and a swapped sign, and the model bench.
+   * - 26
+     - Each comparator's offset row took the spread of five samples, whose 90% interval is 0.42 to 1.54 times the
+       true sigma. Eight identical comparators of 6.5 mV read 9.6 mV or more for the worst in 43% of draws, so the
+       misses of comparators 7 and 4 and the ranking of eight resizings were sampling noise. The loop loses under
+       1 dB at 16 mV of threshold spread.
+     - serious
+     - One row on the rms of the eight thresholds' distances from nominal, systematic part included, averaged
+       over five samples (40 draws a corner). Each comparator's own spread from at least 25 draws, once, outside
+       CI. The systematic part, a threshold gain 3 to 5% low from the tap and latch kicks, was cancelled by
+       spreading the inner ladder taps 4.2% wider.
+     - Row comparator_offset_rms (8 mV, every corner), replacing the eight per-comparator rows; make
+       comparator-spread, recorded in the design notes (Threshold gain and comparator offset).
+   * - 27
+     - dac1_units drives vrefp alone, so the vrefn half of each unit is never weighed. With unit 3's switch to
+       vrefn removed the weights still summed to 504.12 fF and the spread read 9.2e-5%, while in the loop that
+       unit steps 1.5 units for 2.
+     - serious
+     - vrefp and vrefn are driven in antiphase and each unit is weighed between d = 1 and the all-zero code,
+       which is printed too, so the DAC charge of every code is known. The model takes these weights with the
+       kit's matching. A unit at three quarters costs the model about 2 dB, because the encoder shapes it, so the
+       planted fault crosses one unit's p-plate switch gates, which leaves the unit with no differential weight.
+     - dac1_units with a test case of a unit whose n plate stays off vrefn (three quarters, named by index); on
+       the extraction with xgn3 removed unit 3 read 373.8 fF against 505.3 fF. The planted fault
+       (dac_unit_gates_crossed) is caught by sfdr through the model bench.
