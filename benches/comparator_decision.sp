@@ -15,11 +15,12 @@ vdd vdd 0 {vdd}
 rgate vdd vddsw 20
 vpd pd 0 0
 
-* phases through 50 ohm, phi2 first so that the first decision has a sample
-vphi2 phi2_s 0 pulse(0 {vdd} 3n 1n 1n 187n {period})
-vphi2b phi2b_s 0 pulse({vdd} 0 3n 1n 1n 187n {period})
-vphi2d phi2d_s 0 pulse(0 {vdd} 4n 1n 1n 189n {period})
-vphi2db phi2db_s 0 pulse({vdd} 0 4n 1n 1n 189n {period})
+* Phases through 50 ohm. phi2 and phi2d are high from the start, so that every plate has a dc path in
+* the operating point (at slow it failed with floating plates) and the first decision has a sample.
+vphi2 phi2_s 0 pulse({vdd} 0 191n 1n 1n {period-189n} {period})
+vphi2b phi2b_s 0 pulse(0 {vdd} 191n 1n 1n {period-189n} {period})
+vphi2d phi2d_s 0 pulse({vdd} 0 194n 1n 1n {period-191n} {period})
+vphi2db phi2db_s 0 pulse(0 {vdd} 194n 1n 1n {period-191n} {period})
 vphi1d phi1d_s 0 pulse(0 {vdd} 198n 1n 1n 189n {period})
 vphi1db phi1db_s 0 pulse({vdd} 0 198n 1n 1n 189n {period})
 vphic phic_s 0 pulse(0 {vdd} 203n 1n 1n 184n {period})

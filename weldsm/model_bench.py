@@ -37,7 +37,9 @@ BLOCKS = {
     "ota2_swing": Block("ota2_swing.sp", ("dc_gain_neg_db", "dc_gain_mid_db", "dc_gain_pos_db",
                                           "outp_pos_v", "outn_pos_v", "outp_neg_v", "outn_neg_v")),
     "ota1_noise": Block("ota1_noise.sp", ("inoise_uv", "white_nv")),
-    "int1_settle": Block("int1_settle.sp", ("step_mv", "slew_v_per_us", "tau_ns", "window_ns", "residual_ppm")),
+    # one clock from the reset in phi1, at under half the row bench's cost
+    "int1_settle": Block("int1_settle.sp", ("step_mv", "slew_v_per_us", "tau_ns", "window_ns", "residual_ppm"),
+                         {"clocks": "1"}),
     "dac1_units": Block("dac1_units.sp", tuple(f"weight{k}_ff" for k in range(model.UNITS))
                         + ("zero_code_ff", "cs1p_ff", "cs1n_ff", "cint1_ff", "sum_ff", "switched_ff")),
     # A 20 mV ramp step resolves each threshold to 5 mV in a quarter of the row bench's clocks. The model's
