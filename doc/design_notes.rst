@@ -667,6 +667,9 @@ Floating plates in the block benches
    The ota2_hold bench holds phi1 with the logic reset low, where the comparators' top plates touch only the
    gates of their input pairs, and its operating point failed at slow (-40 C). The bench now holds lrst high,
    so the comparators' wake-up precharge ties those plates to VDDSW. They do not load v2 in phi1.
+   comparator_decision started with every phase low and failed at slow the same way. It now starts in phi2
+   with phi2 and phi2d high, as quantizer_thresholds does, and reads a decision of 1.944 ns at slow and
+   1.366 ns at tt, as before (signoff sim at each corner, schematic, commit 1e77338).
 
    Every corner of the four benches, and every sample of int1_offset, now converges in dynamic gmin stepping
    without source stepping or a transient operating point. ota2_hold at fast converged directly, before and
