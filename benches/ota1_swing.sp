@@ -131,6 +131,7 @@ if dc_gain_neg_db < dc_gain_pos_db
 end
 let held_pos_mv = $held_pos
 let held_neg_mv = $held_neg
+let held_mid_mv = $held_mid
 let ofs_pos_uv = 1e6 * $ofs_pos
 let ofs_neg_uv = 1e6 * $ofs_neg
 let ofs_mid_uv = 1e6 * $ofs_mid
@@ -139,6 +140,7 @@ echo "ofs_mid_uv = $&ofs_mid_uv"
 echo "ofs_neg_uv = $&ofs_neg_uv"
 echo "held_pos_mv = $&held_pos_mv"
 echo "held_neg_mv = $&held_neg_mv"
+echo "held_mid_mv = $&held_mid_mv"
 echo "dc_gain_mid_db = $&dc_gain_mid_db"
 echo "dc_gain_pos_db = $&dc_gain_pos_db"
 echo "dc_gain_neg_db = $&dc_gain_neg_db"
@@ -148,8 +150,8 @@ let held_error = abs(held_pos_mv - 1e3 * swing)
 if abs(held_neg_mv + 1e3 * swing) > held_error
   let held_error = abs(held_neg_mv + 1e3 * swing)
 end
-if abs($held_mid) > held_error
-  let held_error = abs($held_mid)
+if abs(held_mid_mv) > held_error
+  let held_error = abs(held_mid_mv)
 end
 if held_error < 2
   echo "dc_gain_min_db = $&dc_gain_min_db"

@@ -104,7 +104,7 @@ def test_threshold_offsets_move_the_thresholds():
 
 
 def test_finite_gain_leaks_the_integrator():
-    curve = model.GainCurve((60.0, 60.0, 60.0), 0.28)
+    curve = model.GainCurve((60.0, 60.0, 60.0), (-0.28, 0.0, 0.28))
     integrator = model.Integrator(switched=4e-12, summing=2e-12, integrating=8e-12, curve=curve)
     pole, gain = integrator.factors(1e-3)
     assert pole == pytest.approx(1 - 4 / 8 * 1e-3, rel=1e-5)
@@ -112,13 +112,16 @@ def test_finite_gain_leaks_the_integrator():
     assert integrator.step(0.1, 0.0) == pytest.approx(0.1 * pole)
 
     # the curve passes its three points and is held beyond them
-    curve = model.GainCurve((50.0, 60.0, 56.0), 0.28)
-    assert curve(-0.28) == pytest.approx(10 ** (-50 / 20))
-    assert curve(0.0) == pytest.approx(10 ** (-60 / 20))
-    assert curve(0.28) == pytest.approx(10 ** (-56 / 20))
-    assert curve(0.5) == pytest.approx(curve(0.28))
+    curve = model.GainCurve((50.0, 60.0, 56.0), (-0.279, 0.001, 0.281))
+    assert curve(-0.279) == pytest.approx(10 ** (-50 / 20))
+    assert curve(0.001) == pytest.approx(10 ** (-60 / 20))
+    assert curve(0.281) == pytest.approx(10 ** (-56 / 20))
+    assert curve(0.5) == pytest.approx(curve(0.281))
+    assert curve(-0.5) == pytest.approx(curve(-0.279))
     with pytest.raises(ValueError):
-        model.GainCurve((60.0, 60.0), 0.28)
+        model.GainCurve((60.0, 60.0), (-0.28, 0.28))
+    with pytest.raises(ValueError):
+        model.GainCurve((60.0, 60.0, 60.0), (0.28, 0.0, -0.28))
 
 
 def test_settling_residual():

@@ -10,9 +10,10 @@ def block_figures():
     figures = {
         "ota1_loop": {"dm_ugf_mhz": 12.5, "dc_gain_db": 70.6},
         "ota1_swing": {"dc_gain_neg_db": 70.0, "dc_gain_mid_db": 70.6, "dc_gain_pos_db": 69.0,
-                       "held_pos_mv": 280.0, "held_neg_mv": -280.0},
+                       "held_neg_mv": -280.0, "held_mid_mv": 0.0, "held_pos_mv": 280.0},
         "ota2_swing": {"dc_gain_neg_db": 60.0, "dc_gain_mid_db": 61.0, "dc_gain_pos_db": 59.0,
-                       "outp_pos_v": 0.77, "outn_pos_v": 0.49, "outp_neg_v": 0.49, "outn_neg_v": 0.77},
+                       "outp_neg_v": 0.491, "outn_neg_v": 0.770, "outp_mid_v": 0.631, "outn_mid_v": 0.630,
+                       "outp_pos_v": 0.771, "outn_pos_v": 0.490},
         "ota1_noise": {"inoise_uv": 8.5, "white_nv": 15.0},
         "int1_settle": {"step_mv": 125.0, "slew_v_per_us": 30.0, "tau_ns": 12.0, "window_ns": 180.0, "residual_ppm": 1.0},
         "dac1_units": {"zero_code_ff": -2010.0, "cs1p_ff": 2030.0, "cs1n_ff": 2040.0, "cint1_ff": 8100.0,
@@ -78,9 +79,9 @@ def test_parameters_follow_the_figures():
     assert values.dac1_zero == pytest.approx(-2010e-15)
     assert values.dac1_weights == pytest.approx([(500 + k) * 1e-15 for k in range(8)])
     assert values.ota1_gain_db == (70.0, 70.6, 69.0)
-    assert values.ota1_swing == pytest.approx(0.28)
+    assert values.ota1_outputs == pytest.approx((-0.28, 0.0, 0.28))
     assert values.ota2_gain_db == (60.0, 61.0, 59.0)
-    assert values.ota2_swing == pytest.approx(0.28)
+    assert values.ota2_outputs == pytest.approx((-0.279, 0.001, 0.281))
     assert values.ota1_inband_v2 == pytest.approx(72.25e-12)
     assert values.ota1_white_v2_hz == pytest.approx(225e-18)
     assert values.ota1_crossover_hz == pytest.approx(12.5e6)
@@ -91,15 +92,11 @@ def test_parameters_follow_the_figures():
     assert model.noise_gain(values) == pytest.approx(4300 / 2035)
 
 
-def test_unequal_swings_fail():
+def test_outputs_that_do_not_rise_fail():
     figures = block_figures()
-    figures["ota1_swing"]["held_neg_mv"] = -270.0
+    figures["ota2_swing"]["outp_mid_v"] = 0.95
     with pytest.raises(ValueError):
-        model_bench.parameters(figures, 27.0)
-    figures = block_figures()
-    figures["ota2_swing"]["outn_neg_v"] = 0.70
-    with pytest.raises(ValueError):
-        model_bench.parameters(figures, 27.0)
+        model.Modulator(model_bench.parameters(figures, 27.0))
 
 
 def test_model_runs_on_block_figures():

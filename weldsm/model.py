@@ -21,9 +21,6 @@ FULL_SCALE = 0.5
 UNITS = 8
 STEP = 2 * FULL_SCALE / UNITS
 NOMINAL_THRESHOLDS = tuple((2 * k - 7) * STEP / 4 for k in range(UNITS))
-A1 = 0.25
-C2 = 2.0
-B2 = 1.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,11 +35,6 @@ class Terms:
     @classmethod
     def none(cls):
         return cls(**{field.name: False for field in dataclasses.fields(cls)})
-
-    @classmethod
-    def silent(cls):
-        """Every term but the noise sources, for comparison with a transient run."""
-        return cls(ktc=False, ota_noise=False)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -65,11 +57,11 @@ class Parameters:
     dac2: float = 200e-15
     cint2: float = 200e-15
 
-    # amplifiers: dc gain in dB at -swing, 0 and +swing of the differential output
+    # amplifiers: dc gain in dB at three differential outputs, about -0.28, 0 and +0.28 V
     ota1_gain_db: tuple = (math.inf, math.inf, math.inf)
-    ota1_swing: float = 0.28
+    ota1_outputs: tuple = (-0.28, 0.0, 0.28)
     ota2_gain_db: tuple = (math.inf, math.inf, math.inf)
-    ota2_swing: float = 0.28
+    ota2_outputs: tuple = (-0.28, 0.0, 0.28)
 
     # ota1 input-referred noise: in-band total from .noise, white density, loop crossover in phi2
     ota1_inband_v2: float = 0.0
@@ -127,20 +119,20 @@ def inband_noise(parameters, terms=Terms()):
 
 
 class GainCurve:
-    """Inverse dc gain over the output swing, quadratic through the three measured points and held at the
-    ends beyond them."""
+    """Inverse dc gain over the output swing, quadratic through three measured points and held at the
+    outermost beyond them."""
 
-    def __init__(self, gains_db, swing):
-        if len(gains_db) != 3 or not swing > 0:
-            raise ValueError(f"a gain curve needs three gains and a positive swing, not {gains_db} and {swing}")
+    def __init__(self, gains_db, outputs):
+        if len(gains_db) != 3 or len(outputs) != 3 or not outputs[0] < outputs[1] < outputs[2]:
+            raise ValueError(f"a gain curve needs three gains at three rising outputs, not {gains_db} at {outputs}")
         inverse = [10 ** (-gain / 20) for gain in gains_db]
         if any(value < 0 or not math.isfinite(value) for value in inverse):
             raise ValueError(f"gains {gains_db} dB do not make a gain curve")
-        self.swing = swing
-        self.coefficients = np.polyfit([-swing, 0.0, swing], inverse, 2)
+        self.low, self.high = outputs[0], outputs[2]
+        self.coefficients = np.polyfit(outputs, inverse, 2)
 
     def __call__(self, output):
-        clipped = min(max(output, -self.swing), self.swing)
+        clipped = min(max(output, self.low), self.high)
         a, b, c = self.coefficients
         return (a * clipped + b) * clipped + c
 
@@ -218,7 +210,6 @@ class Encoder:
 @dataclasses.dataclass
 class Record:
     code: np.ndarray
-    d: np.ndarray
     v1: np.ndarray
     v2: np.ndarray
 
@@ -233,8 +224,8 @@ class Modulator:
         self.c2 = p.cs2 / p.cint2
         self.b2 = p.dac2 / p.cint2
         ideal = terms.finite_gain is False
-        self.first = Integrator(p.switched1, p.summing1, p.cint1, None if ideal else GainCurve(p.ota1_gain_db, p.ota1_swing))
-        self.second = Integrator(p.cs2 + p.dac2, 0.0, p.cint2, None if ideal else GainCurve(p.ota2_gain_db, p.ota2_swing))
+        self.first = Integrator(p.switched1, p.summing1, p.cint1, None if ideal else GainCurve(p.ota1_gain_db, p.ota1_outputs))
+        self.second = Integrator(p.cs2 + p.dac2, 0.0, p.cint2, None if ideal else GainCurve(p.ota2_gain_db, p.ota2_outputs))
 
         self.thresholds = np.array(p.thresholds if terms.offsets else NOMINAL_THRESHOLDS)
         weights = np.array(p.dac1_weights if terms.dac_mismatch else [np.mean(p.dac1_weights)] * UNITS)
@@ -266,7 +257,7 @@ class Modulator:
         encoder = Encoder(self.dem)
         settle = self.terms.settling and p.tau_s > 0
         v1 = v2 = 0.0
-        record = Record(np.zeros(len(x), dtype=int), np.zeros((len(x), UNITS), dtype=int), np.zeros(len(x)), np.zeros(len(x)))
+        record = Record(np.zeros(len(x), dtype=int), np.zeros(len(x)), np.zeros(len(x)))
 
         for n, sample in enumerate(x):
             thermometer = [int(v2 > threshold) for threshold in self.thresholds]
@@ -281,7 +272,7 @@ class Modulator:
             step2 = self.c2 * (v1 + second_noise[n]) - self.b2 * y2
             v1, v2 = self.first.step(v1, step1), self.second.step(v2, step2)
 
-            record.code[n], record.d[n], record.v1[n], record.v2[n] = count, d, v1, v2
+            record.code[n], record.v1[n], record.v2[n] = count, v1, v2
         return record
 
 

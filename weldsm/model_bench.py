@@ -33,9 +33,10 @@ class Block:
 # the figures that each block bench must print, or its post script give
 BLOCKS = {
     "ota1_loop": Block("ota1_loop.sp", ("dm_ugf_mhz", "dc_gain_db")),
-    "ota1_swing": Block("ota1_swing.sp", ("dc_gain_neg_db", "dc_gain_mid_db", "dc_gain_pos_db", "held_pos_mv", "held_neg_mv")),
-    "ota2_swing": Block("ota2_swing.sp", ("dc_gain_neg_db", "dc_gain_mid_db", "dc_gain_pos_db",
-                                          "outp_pos_v", "outn_pos_v", "outp_neg_v", "outn_neg_v")),
+    "ota1_swing": Block("ota1_swing.sp", ("dc_gain_neg_db", "dc_gain_mid_db", "dc_gain_pos_db",
+                                          "held_neg_mv", "held_mid_mv", "held_pos_mv")),
+    "ota2_swing": Block("ota2_swing.sp", ("dc_gain_neg_db", "dc_gain_mid_db", "dc_gain_pos_db", "outp_neg_v", "outn_neg_v",
+                                          "outp_mid_v", "outn_mid_v", "outp_pos_v", "outn_pos_v")),
     "ota1_noise": Block("ota1_noise.sp", ("inoise_uv", "white_nv")),
     # one clock from the reset in phi1, at under half the row bench's cost
     "int1_settle": Block("int1_settle.sp", ("step_mv", "slew_v_per_us", "tau_ns", "window_ns", "residual_ppm"),
@@ -188,14 +189,8 @@ def measure_blocks(folder, header, netlist, vdd):
 
 def parameters(figures, temperature_c):
     """The model's parameters from the block benches' figures."""
-    swing1 = figures["ota1_swing"]["held_pos_mv"] * 1e-3
-    if abs(figures["ota1_swing"]["held_neg_mv"] * 1e-3 + swing1) > 1e-3:
-        raise ValueError("ota1_swing held its outputs unequally either way")
-    ota2 = figures["ota2_swing"]
-    swing2 = ota2["outp_pos_v"] - ota2["outn_pos_v"]
-    if abs(ota2["outp_neg_v"] - ota2["outn_neg_v"] + swing2) > 1e-3:
-        raise ValueError("ota2_swing held its outputs unequally either way")
-
+    sides = ("neg", "mid", "pos")
+    ota1, ota2 = figures["ota1_swing"], figures["ota2_swing"]
     dac = figures["dac1_units"]
     settle = figures["int1_settle"]
     noise = figures["ota1_noise"]
@@ -207,10 +202,10 @@ def parameters(figures, temperature_c):
         summing1=dac["sum_ff"] * 1e-15,
         dac1_zero=dac["zero_code_ff"] * 1e-15,
         dac1_weights=tuple(dac[f"weight{k}_ff"] * 1e-15 for k in range(model.UNITS)),
-        ota1_gain_db=tuple(figures["ota1_swing"][f"dc_gain_{side}_db"] for side in ("neg", "mid", "pos")),
-        ota1_swing=swing1,
-        ota2_gain_db=tuple(ota2[f"dc_gain_{side}_db"] for side in ("neg", "mid", "pos")),
-        ota2_swing=swing2,
+        ota1_gain_db=tuple(ota1[f"dc_gain_{side}_db"] for side in sides),
+        ota1_outputs=tuple(ota1[f"held_{side}_mv"] * 1e-3 for side in sides),
+        ota2_gain_db=tuple(ota2[f"dc_gain_{side}_db"] for side in sides),
+        ota2_outputs=tuple(ota2[f"outp_{side}_v"] - ota2[f"outn_{side}_v"] for side in sides),
         ota1_inband_v2=(noise["inoise_uv"] * 1e-6) ** 2,
         ota1_white_v2_hz=(noise["white_nv"] * 1e-9) ** 2,
         ota1_crossover_hz=figures["ota1_loop"]["dm_ugf_mhz"] * 1e6,
