@@ -1028,6 +1028,45 @@ Fast sine run on the extraction
 Model
 -----
 
+The model (weldsm/model.py) runs the plan's loop clock by clock with the RTL's encoder tree and takes every
+circuit figure from the model bench's own block benches at its corner and sample: OTA1 and OTA2 gain at three
+output levels (ota1_swing, ota2_swing), the integrating-phase loop crossover of OTA1 (ota1_loop), its .noise
+estimate and white floor (ota1_noise), the first integrator's slew rate and tail (int1_settle, one clock), the
+DAC1 unit weights, zero-code charge and the integrator's capacitances with the kit's matching (dac1_units), and
+the eight thresholds (quantizer_thresholds with a 20 mV ramp step). kT/C is that of Cs1 and DAC1 at the
+corner's temperature, and of Cs2 and DAC2 at their drawn values. SNDR is taken over bins 2 to 512 of a
+Hann-windowed record of 65,536 clocks with the tone on bin 101 (3.945 kHz, -3 dBFS), and SFDR against the
+largest three-bin group in that band. With every term on and 5 samples a corner (signoff sim of model, commit
+09dab78, extracted integ1):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (model)
+     - tt
+     - slow
+     - fast
+   * - SNDR, DEM on (dB)
+     - 78.65 to 79.49
+     - 79.42 to 80.40
+     - 77.52 to 78.60
+   * - SFDR, DEM on (dB)
+     - 92.9 to 95.5
+     - 93.0 to 96.1
+     - 89.7 to 93.8
+   * - SNDR and SFDR, DEM off (dB)
+     - 59.3 to 60.9, 59.5 to 61.4
+     - 59.9 to 62.3, 60.2 to 62.7
+     - 58.4 to 59.8, 58.7 to 60.2
+   * - kT/C and OTA1 noise at the input, in band (uV rms)
+     - 15.95, 22.1 to 22.4
+     - 13.42, 20.2 to 20.6
+     - 18.35, 24.0 to 24.7
+
+A model run took 122 to 219 CPU s, 72 to 76 s of it in the quantizer's ramp and 22 to 84 s in int1_settle, the
+other blocks 1 to 23 s each and the model itself 3 s.
+
 Noise gain of OTA1
    The plan and the review of the drawn integrator referred OTA1's input noise to the modulator input with
    (Cs1 + DAC1 + Cin)/Cs1, where Cin is the input pair's gate capacitance, which gave 3.6. The pair's gate stays
@@ -1038,19 +1077,25 @@ Noise gain of OTA1
    dac1_units (2.04 at tt on the extraction), and the pair's capacitance enters through the folded thermal term,
    whose bandwidth is the integrating-phase loop's crossover from ota1_loop.
 
-ota1_swing with mismatch
+Gain curves with mismatch
    ota1_swing looked for the offset that holds +0.28 V on a sweep from 0 to +20 mV and the one that holds
    -0.28 V on a sweep from 0 to -20 mV, and read the middle gain at zero offset. With mismatch a sample's offset
    can put both points on one side of zero, and the first sample that the model bench ran failed its measure.
    The bench now finds all three points on one sweep over both signs and reads the middle gain at the offset
    that holds the outputs together. At tt the figures did not move (70.573, 70.324 and 70.324 dB), and with a
    coarser sweep the run takes 22 CPU s against 30 s (signoff sim of ota1_swing, nominal, extracted integ1).
+   ota2_swing holds its outputs with a servo of loop gain 10, so a sample's offset leaves the held levels off by
+   a tenth of it (0.8 mV at tt, sample 3), and the model's first check, that the two held levels were equal and
+   opposite within 1 mV, stopped six of fifteen runs. The model now fits each gain curve through the output
+   levels that its bench held.
 
 A planted dac fault that the encoder hides
    One unit with its switch to vrefn removed weighs 0.74 of the others on the extraction (dac1_units on a copy
-   with xgn3 deleted: 373.8 fF against 505.3 fF, signoff sim at tt, commit f585ec9). In the model such a unit
-   costs about 2 dB of SNDR and leaves SFDR near 90 dB (model runs of the plan's figures with unit 3 at three
-   quarters, -3 dBFS), because the encoder shapes a unit's error like any mismatch. That fault would pass every
-   row. The planted fault crosses the gates of one unit's p-plate switches instead, so the unit adds no
+   with xgn3 deleted: 373.8 fF against 505.3 fF, signoff sim at tt, commit f585ec9). With the plan's figures and
+   that unit at three quarters the model lost about 2 dB of SNDR and kept SFDR near 90 dB (weldsm.model with
+   three noise seeds, -3 dBFS), because the encoder shapes a unit's error like any mismatch. That fault would pass
+   every row. The planted fault crosses the gates of one unit's p-plate switches instead, so the unit adds no
    differential charge. dac1_units_post refused a unit of zero weight as a crossed record, which would have made
-   the fault a crash rather than a figure, so it now refuses only a whole DAC that moves the wrong way.
+   the fault a crash rather than a figure, so it now refuses only a whole DAC that moves the wrong way. With the
+   fault the model read 65.4 to 67.0 dB SNDR and 69.8 to 71.6 dB SFDR at every corner in the nine runs that
+   ended (signoff run --only faults on commit b0cad16), and the other six stopped on the gain-curve check above.
