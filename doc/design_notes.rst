@@ -488,6 +488,60 @@ Threshold gain and comparator offset
    samples comparator 7 spread by 11.9, 12.2 and 14.8 mV at tt, slow and fast, most of it from the third
    sample at 30 mV under its nominal threshold, and the other seven by 2.2 to 7.6 mV.
 
+Each comparator's own spread
+   Five samples cannot resolve one comparator's sigma (their 90% interval is 0.42 to 1.54 times the true one), so
+   make comparator-spread runs quantizer_thresholds with 25 samples at each corner and takes each threshold's
+   mean and sample sigma (weldsm/comparator_spread.py; signoff sim of quantizer_thresholds, schematic, the
+   spread ladder above; tt and slow on commit c40f290, fast on commit 95cba7a, whose quantizer and comparator
+   are the same). Over 25 draws a sigma is good to 0.76 to 1.23 times its true value (90%).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 12 12 12 12 12 12 12 12
+
+      * - Sigma (mV)
+        - 0
+        - 1
+        - 2
+        - 3
+        - 4
+        - 5
+        - 6
+        - 7
+      * - tt
+        - 7.45
+        - 6.83
+        - 6.48
+        - 6.05
+        - 7.04
+        - 5.63
+        - 5.58
+        - 6.96
+      * - slow
+        - 7.13
+        - 6.86
+        - 6.15
+        - 6.45
+        - 6.92
+        - 5.45
+        - 5.39
+        - 6.90
+      * - fast
+        - 7.57
+        - 7.74
+        - 6.89
+        - 6.87
+        - 7.29
+        - 6.24
+        - 5.97
+        - 8.15
+
+   The means lie within 1.8 mV of nominal at tt and fast and within 4.7 mV at slow (comparators 0 and 7, the
+   ladder's ends). Comparator 7 at fast, 8.15 mV, is over the 8 mV budget, by less than the estimate's own
+   uncertainty, and stands in signoff/pending with that figure; the comparator_offset_rms row over the same
+   25 draws read 6.74 mV at fast. Comparators 0 and 7, at the ladder's ends, spread most at fast; the cause
+   of their larger spread was not sought.
+
 Logic
 -----
 
@@ -886,6 +940,20 @@ Stops at fast and a capacitance floor
    another or leaves the stop at fast, so the committed decks keep the time stepping above. The sine at fast and the DC runs that
    stop stand in signoff/pending.
 
+Newton attempts in the clock stacks
+   ngspice-45 restarts a failed time step from the failed Newton iterate of the kit's PSP103 devices, so one
+   diverging attempt can end a run with "timestep too small" (tool notes). When OTA1's input pair, top sources
+   and trim devices were enlarged (OTA1 noise and the stretch row), the wakeup bench at fast, which had run its
+   20 us before, stopped at 16.027 us, 11.5 ns after a CLK rise (signoff sim of wakeup at fast, extracted integ1),
+   the signature of the sine's stop. Failed attempts come most where a stack's internal node is precharged from
+   the output and then switched from below. The CLK input stack of clockgen now has its CLK device at the
+   output end, with the two pdb devices below it holding the internal nodes at vss while the clock runs, and
+   phic's NAND has c1, its later input, at the output end. With both, the wakeup bench at fast ran to its end:
+   ready 2.73 us, cm_level 12.9 mV, reset margins 7.08 and 763 ns; clockgen_phases at fast gave
+   strobe_after_decision 12.66 ns and strobe_before_feedback 178.5 ns, and powerdown 131.65 nA (signoff sim of
+   each at fast, extracted integ1, on the change that made them). The ready time at fast was 2.34 us before
+   the OTA1 change; the wakeup at fast on the enlarged OTA1 with the old clock stacks gave no figure.
+
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
    stalled with them and completed with L = 2 um devices or with MIM capacitors, while the run of all
@@ -1076,6 +1144,32 @@ Noise gain of OTA1
    sim at tt, schematic, commit d42f1f6). The model therefore refers OTA1's noise by switched_ff over Cs1 from
    dac1_units (2.04 at tt on the extraction), and the pair's capacitance enters through the folded thermal term,
    whose bandwidth is the integrating-phase loop's crossover from ota1_loop.
+
+OTA1 noise and the stretch row
+   With the referral above, OTA1 gave 22.1 to 22.4 uV at the input at tt and 24.0 to 24.7 uV at fast, and the
+   stretch row sndr_stretch read 77.52 dB at fast in two of five samples against 78 dB (signoff sim of model,
+   commit 09dab78). The .noise estimate at fast was 9.12 uV from 1 Hz to 20 kHz, 90% of it flicker, and per
+   device (output noise from 78 Hz to 20 kHz) the input pair gave 46%, the top sources 28%, the sinks 14% and the
+   trim devices 12%. The earlier objection to a wider pair, its gate on the summing node, does not hold for the
+   flicker term, which the noise gain above carries, and the pair's capacitance now enters only through the
+   folded thermal term. Copies of ota1_noise at fast (schematic, commit 95cba7a):
+
+   - top sources at 115.2/4 um and trims at 24/4 um with their 12/4 um reference diode (four times the area at
+     the same W/L): 7.73 uV, which the referral and budget above put at about 0.4 dB of SNDR, short of the row;
+   - the same with the pair at 192/3 um: 7.54 uV, the white floor up from 13.2 to 14.8 nV/rtHz;
+   - the same with the pair at 288/2 um: 6.39 uV, white floor 11.8 nV/rtHz;
+   - the last with sinks at 8 um: 6.32 uV, but the sink current fell and the output common mode sat 146 mV
+     above VCMO.
+
+   The third is adopted. The top sources at 4 um mirror the 2 um reference at 32.4 uA against 31.6 uA at fast.
+   The .noise estimate is now 5.98, 5.38 and 6.39 uV at tt, slow and fast against the 7 uV of the budget, and
+   the integrating-phase loop at fast reads 65.8 dB, 74.3 deg and 14.8 MHz (ota1_loop), the swing gain 64.0 dB
+   (ota1_swing), the holding-phase margin 65.5 deg (ota1_hold) and the settling 65.4 ns (int1_settle); the model
+   at fast read 78.45 to 79.56 dB SNDR and 89.2 to 95.0 dB SFDR (signoff sim of model at fast, 5 samples,
+   extracted integ1 redrawn by make layout, on the change that adopted these sizes). The redrawn integ1 keeps
+   its outline (470.3 by 441.8 um), but the script's channels moved, and its DAC1 units spread 0.52 to 0.55%
+   against 0.36 to 0.41% on the extraction with mismatch, so the model's SNDR with DEM off fell from 58.4 to
+   59.8 dB to 55.5 to 56.4 dB at fast.
 
 Gain curves with mismatch
    ota1_swing looked for the offset that holds +0.28 V on a sweep from 0 to +20 mV and the one that holds
