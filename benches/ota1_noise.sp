@@ -22,9 +22,9 @@ vpd pd 0 0
 vin inp vcm dc 0 ac 1
 xdut inp vcm outp outn outp outn vcmo vcmfb ibias phi1 phi1b phi2 phi2b rst rstb pd vdd 0 ota1
 
-* load in the integrating phase: cint in series with cs1, dac1 and the 3.3 pF of the input pair
-cloadp outp 0 3.8p
-cloadn outn 0 3.8p
+* load in the integrating phase: cint in series with cs1, dac1 and the 2.2 pF of the input pair
+cloadp outp 0 3.5p
+cloadn outn 0 3.5p
 
 * The cmfb control node holds its charge from cycle to cycle, so an operating point alone leaves it
 * floating. A 10 MOhm path sets it to the sc steady state, vcmr + (output cm - vcmo).

@@ -8,12 +8,10 @@ xpdb_pa pdb_mid pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpdb_pb pdb pd pdb_mid vdd sg13_lv_pmos w=0.3u l=0.13u
 xgate_pc ckn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xgate_pe ckn pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* clk device at the output end: the pdb devices below it hold the stack nodes at vss while the clock
-* runs, so no internal node is precharged from ckn and then switched from below (design notes, Newton
-* attempts in the clock stacks)
-xgate_na ckn clk gate_ma vss sg13_lv_nmos w=0.6u l=0.13u
+* clk device at the foot, so its edges never pump the stack nodes from ckn
+xgate_na ckn pdb gate_ma vss sg13_lv_nmos w=0.6u l=0.13u
 xgate_nb gate_ma pdb gate_mb vss sg13_lv_nmos w=0.6u l=0.13u
-xgate_nc gate_mb pdb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xgate_nc gate_mb clk vss vss sg13_lv_nmos w=0.6u l=0.13u
 xck_n ck ckn vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives four latch gates and two nands
 xck_ph ck_mid pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xck_p ck ckn ck_mid vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -90,9 +88,8 @@ xdrv_phi2d p2d phi2d phi2db x2d pd pdb vddsw vdd vss clockgen_phase wn=3u wp=6u 
 xdly_c1 p1d c1 vddsw vss clockgen_delay rlen=62u $ 5.3 ns tt, 4.2 fast, 7.4 slow
 xpc_pa pcn p1d vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u
 xpc_pb pcn c1 vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u
-* c1, the later input, at the output end, so that p1d has grounded pc_mid before c1 switches
-xpc_na pcn c1 pc_mid vss sg13_lv_nmos w=0.6u l=0.13u
-xpc_nb pc_mid p1d vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpc_na pcn p1d pc_mid vss sg13_lv_nmos w=0.6u l=0.13u
+xpc_nb pc_mid c1 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xpc_dn phic pcn vss vss sg13_lv_nmos w=1u l=0.13u $ 0.3 pF, about 1 ns edges
 xpc_dp phic pcn vddsw vddsw sg13_lv_pmos w=2u l=0.13u
 xpc_cl phic pd vss vss sg13_lv_nmos w=0.3u l=0.13u

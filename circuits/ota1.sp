@@ -8,12 +8,12 @@ xpdbn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 xref ibias ibias vdd vdd sg13_lv_pmos w=28.8u l=2u ng=4 ; 10 uA at 0.35 uA/um, wide for vdsat under 0.2 V at fast
 xtail tails ibias vdd vdd sg13_lv_pmos w=230.4u l=2u ng=32 ; 80 uA, vdsat 0.15 tt
 xtails tail pd tails vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; breaks the long-device leakage path in power-down, 0.6k on
-xtopp pp ibias vdd vdd sg13_lv_pmos w=115.2u l=4u ng=16 ; 20 uA, gm/id 13 tt, vdsat 0.15 tt and 0.2 fast; 4 um for its flicker noise
-xtopn pn ibias vdd vdd sg13_lv_pmos w=115.2u l=4u ng=16
+xtopp pp ibias vdd vdd sg13_lv_pmos w=57.6u l=2u ng=8 ; 20 uA, gm/id 13 tt, vdsat 0.15 tt and 0.2 fast
+xtopn pn ibias vdd vdd sg13_lv_pmos w=57.6u l=2u ng=8
 
 * input pair
-xinp fn inp tail tail sg13_lv_pmos w=288u l=2u ng=48 ; 40 uA, gm/id 18 tt 14 fast, wide for 1/f noise
-xinn fp inn tail tail sg13_lv_pmos w=288u l=2u ng=48
+xinp fn inp tail tail sg13_lv_pmos w=192u l=2u ng=32 ; 40 uA, gm/id 16 tt 12 fast, wide for 1/f noise
+xinn fp inn tail tail sg13_lv_pmos w=192u l=2u ng=32
 
 * output cascodes
 xcpp outp vbpc pp vdd sg13_lv_pmos w=96u l=1u ng=16 ; 20 uA, gm/id 20, gm/gds 150
@@ -27,11 +27,11 @@ xscn fn vbsc sn vss sg13_lv_nmos w=288u l=1u ng=48
 xsp sp vbn vss vss sg13_lv_nmos w=355.5u l=4u ng=79 ; 50 uA at 0.14 uA/um, 4.5 um fingers as in the replica, vdsat 0.12 tt and 0.15 fast
 xsn sn vbn vss vss sg13_lv_nmos w=355.5u l=4u ng=79
 
-* The cmfb trims a sixth of the sink current. Its devices are 4 um long for their flicker noise,
+* The cmfb trims a sixth of the sink current. Its devices are 2 um long for their flicker noise,
 * so they mirror a local reference of the same length, and the vcmfb pin of the 0.5 um diode
 * in bias is left unconnected here.
-xfp sp ctl vss vss sg13_lv_nmos w=24u l=4u ng=12 ; 10 uA with its gate at vcmr, gm/id 15
-xfn sn ctl vss vss sg13_lv_nmos w=24u l=4u ng=12
+xfp sp ctl vss vss sg13_lv_nmos w=12u l=2u ng=12 ; 10 uA with its gate at vcmr, gm/id 15
+xfn sn ctl vss vss sg13_lv_nmos w=12u l=2u ng=12
 
 * The sink and pmos cascode gates come from narrow diodes of the cascode's own length, so the
 * threshold cancels and the headroom left under each cascode is an overdrive difference.
@@ -57,7 +57,7 @@ xb2d vbnc vbnc y4 vss sg13_lv_nmos w=1.6u l=2u ; sink cascode vds 0.12 slow, 0.1
 * cmfb reference
 xb5 b5 ibias vdd vdd sg13_lv_pmos w=14.4u l=2u ng=2 ; 5 uA
 xb5s vcmr pd b5 vdd sg13_lv_pmos w=1u l=0.13u
-xb5d vcmr vcmr vss vss sg13_lv_nmos w=12u l=4u ng=6 ; 2 um fingers as in the trim, vcmr 0.32 tt
+xb5d vcmr vcmr vss vss sg13_lv_nmos w=6u l=2u ng=6 ; 1 um fingers as in the trim, vcmr 0.32 tt
 
 * pmos cascode bias
 xb3 b3 vbn vss vss sg13_lv_nmos w=36u l=4u ng=8 ; 5 uA

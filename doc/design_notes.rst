@@ -942,17 +942,16 @@ Stops at fast and a capacitance floor
 
 Newton attempts in the clock stacks
    ngspice-45 restarts a failed time step from the failed Newton iterate of the kit's PSP103 devices, so one
-   diverging attempt can end a run with "timestep too small" (tool notes). When OTA1's input pair, top sources
-   and trim devices were enlarged (OTA1 noise and the stretch row), the wakeup bench at fast, which had run its
-   20 us before, stopped at 16.027 us, 11.5 ns after a CLK rise (signoff sim of wakeup at fast, extracted integ1),
-   the signature of the sine's stop. Failed attempts come most where a stack's internal node is precharged from
-   the output and then switched from below. The CLK input stack of clockgen now has its CLK device at the
-   output end, with the two pdb devices below it holding the internal nodes at vss while the clock runs, and
-   phic's NAND has c1, its later input, at the output end. With both, the wakeup bench at fast ran to its end:
-   ready 2.73 us, cm_level 12.9 mV, reset margins 7.08 and 763 ns; clockgen_phases at fast gave
-   strobe_after_decision 12.66 ns and strobe_before_feedback 178.5 ns, and powerdown 131.65 nA (signoff sim of
-   each at fast, extracted integ1, on the change that made them). The ready time at fast was 2.34 us before
-   the OTA1 change; the wakeup at fast on the enlarged OTA1 with the old clock stacks gave no figure.
+   diverging attempt can end a run with "timestep too small" (tool notes). With the third OTA1 attempt above, the
+   wakeup bench at fast, which had run its 20 us before, stopped at 16.027 us, 11.5 ns after a CLK rise
+   (signoff sim of wakeup at fast, extracted integ1). Failed attempts come most where a stack's internal node is
+   precharged from the output and then switched from below. A copy with the CLK device of clockgen's input stack
+   at the output end, the two pdb devices below it, and c1, the later input of phic's NAND, at its output end
+   ran that wakeup at fast to its end (ready 2.73 us, cm_level 12.9 mV, reset margins 7.08 and 763 ns), with
+   strobe_after_decision 12.66 ns, strobe_before_feedback 178.5 ns and powerdown 131.65 nA at fast (signoff sim
+   of each). In the .ci/run of commit a31d193, which held both changes, int2_step at slow then reached its
+   operating point only by ngspice's transient fallback, while the same bench with the old stacks converged in
+   dynamic gmin stepping (signoff sim at slow). The stacks are not changed.
 
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
@@ -1151,25 +1150,50 @@ OTA1 noise and the stretch row
    commit 09dab78). The .noise estimate at fast was 9.12 uV from 1 Hz to 20 kHz, 90% of it flicker, and per
    device (output noise from 78 Hz to 20 kHz) the input pair gave 46%, the top sources 28%, the sinks 14% and the
    trim devices 12%. The earlier objection to a wider pair, its gate on the summing node, does not hold for the
-   flicker term, which the noise gain above carries, and the pair's capacitance now enters only through the
-   folded thermal term. Copies of ota1_noise at fast (schematic, commit 95cba7a):
+   flicker term, which the noise gain above carries; the pair's capacitance enters only through the folded
+   thermal term. Copies of ota1_noise at fast (schematic, commit 95cba7a) gave:
 
    - top sources at 115.2/4 um and trims at 24/4 um with their 12/4 um reference diode (four times the area at
-     the same W/L): 7.73 uV, which the referral and budget above put at about 0.4 dB of SNDR, short of the row;
+     the same W/L): 7.73 uV;
    - the same with the pair at 192/3 um: 7.54 uV, the white floor up from 13.2 to 14.8 nV/rtHz;
-   - the same with the pair at 288/2 um: 6.39 uV, white floor 11.8 nV/rtHz;
+   - the same with the pair at 288/2 um: 6.39 uV, white floor 11.8 nV/rtHz (5.98 and 5.38 uV at tt and slow);
    - the last with sinks at 8 um: 6.32 uV, but the sink current fell and the output common mode sat 146 mV
      above VCMO.
 
-   The third is adopted. The top sources at 4 um mirror the 2 um reference at 32.4 uA against 31.6 uA at fast.
-   The .noise estimate is now 5.98, 5.38 and 6.39 uV at tt, slow and fast against the 7 uV of the budget, and
-   the integrating-phase loop at fast reads 65.8 dB, 74.3 deg and 14.8 MHz (ota1_loop), the swing gain 64.0 dB
-   (ota1_swing), the holding-phase margin 65.5 deg (ota1_hold) and the settling 65.4 ns (int1_settle); the model
-   at fast read 78.45 to 79.56 dB SNDR and 89.2 to 95.0 dB SFDR (signoff sim of model at fast, 5 samples,
-   extracted integ1 redrawn by make layout, on the change that adopted these sizes). The redrawn integ1 keeps
-   its outline (470.3 by 441.8 um), but the script's channels moved, and its DAC1 units spread 0.52 to 0.55%
-   against 0.36 to 0.41% on the extraction with mismatch, so the model's SNDR with DEM off fell from 58.4 to
-   59.8 dB to 55.5 to 56.4 dB at fast.
+   Three of them were run through the model at fast (signoff sim of model, 5 samples, each on a copy with
+   integ1 redrawn by make layout from the changed netlist):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Attempt (fast)
+        - SNDR (dB)
+        - SNDR, DEM off (dB)
+        - OTA1 at the input (uV)
+      * - 1: top sources and trims at four times the area
+        - 77.80 to 78.98
+        - 58.44 to 59.01
+        - 21.7 to 22.5
+      * - 2: as 1, with the pair at 192/3 um
+        - 78.09 to 79.24
+        - 54.54 to 55.11
+        - 20.7 to 21.5
+      * - 3: as 1, with the pair at 288/2 um
+        - 78.45 to 79.56
+        - 55.55 to 56.39
+        - 18.6 to 19.3
+
+   The third met the stretch row at every corner in a clean-clone .ci/run of commit a31d193 (lowest of five
+   samples 79.60, 80.40 and 78.54 dB at tt, slow and fast; OTA1 loop at fast 65.8 dB, 74.3 deg, 14.8 MHz;
+   swing gain 64.0 dB), but that run failed: the first integrator's full-scale step on the redrawn integ1 was
+   0.82% at tt and 1.12% at fast against the 1% of int1_step_size, against 0.05% at tt with the same OTA1 on
+   the schematic integ1 and 0.10% at tt with attempt 1 on its own redrawn integ1 (signoff sim of int1_step
+   at tt). layout/integ1.py places and routes from the netlists, so a wider pair moves every channel,
+   and the DAC1 units' spread on that extraction rose from 0.34% to 0.47% (dac1_units at tt, no mismatch),
+   which lowers the DEM-off figures. The same run's sine at slow stopped with a time step too small at
+   73.461 us. None of the three is adopted: OTA1's sizes wait for the integrator drawn by hand, whose wiring
+   does not follow the netlist, and sndr_stretch stands in signoff/pending.
 
 Gain curves with mismatch
    ota1_swing looked for the offset that holds +0.28 V on a sweep from 0 to +20 mV and the one that holds

@@ -245,9 +245,8 @@ to threshold errors was computed with a behavioural loop of the plan, outside th
        charge across the clock, so the gain is (Cs1 + DAC1 + top-plate wiring)/Cs1, 2.04 on the extraction: a
        1 mV source in series with OTA1's input moved the integrator's input-referred offset by 2.003 mV
        (int1_offset on a copy, schematic). The pair's capacitance narrows the loop and enters the folded term.
-     - Rows sndr and sndr_stretch (model bench). The input pair was widened to 288 um and the top sources and
-       trim devices given four times their area, so ota1_noise estimates 5.98 to 6.39 uV over the corners
-       against the 7 uV of the budget (design notes, OTA1 noise and the stretch row).
+     - Rows sndr and sndr_stretch (model bench). Listed in signoff/pending (ota1_noise, sndr_stretch_fast),
+       with three sizings run through the model (design notes, OTA1 noise and the stretch row).
    * - 25
      - A ladder tap wired to the wrong comparator input passes every row. Comparator 3 on tap9 and tap8 in place
        of tap8 and tap9 moves its threshold from -31.25 to +31.25 mV, comparator_offset keeps its own copy of the
