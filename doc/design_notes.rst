@@ -953,6 +953,19 @@ Newton attempts in the clock stacks
    operating point only by ngspice's transient fallback, while the same bench with the old stacks converged in
    dynamic gmin stepping (signoff sim at slow). The stacks are not changed.
 
+Stops of the sine after the ladder change
+   ngspice-45 restarts a failed time step from the failed Newton iterate of the kit's PSP103 devices, and no
+   option of ngspice-45 resets that retry point, so a diverging attempt ends a run with a time step too small
+   and any change to the circuit moves where that happens (tool notes). With the quantizer's inner ladder
+   segments 4.2% longer (Threshold gain and comparator offset), the whole circuit differs from that of
+   commit d42f1f6 in those seven resistors alone, and in the .ci/run of commit 3ab7a28 the 200-clock sine
+   stopped at tt at 16.813 us, 16.2 ns after a CLK rise, and at fast at 12.121 us, 11.4 ns after a CLK rise
+   (the run was ended before the sine at slow finished). The sine at tt had run to its end in every earlier
+   CI. function_tt, function, active_current and code_conservation stand in signoff/pending with reasons that
+   start with 'tool:'. The own check is the same deck with reltol 1e-4 in place of 1e-3, run outside CI with
+   the modulator bench's own measurement (python3 -m weldsm.modulator_bench --deck on a copy, at tt, with
+   the netlist of that CI). Its result is recorded below when the run ends.
+
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
    stalled with them and completed with L = 2 um devices or with MIM capacitors, while the run of all
