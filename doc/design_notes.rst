@@ -964,7 +964,11 @@ Stops of the sine after the ladder change
    CI. function_tt, function, active_current and code_conservation stand in signoff/pending with reasons that
    start with 'tool:'. The own check is the same deck with reltol 1e-4 in place of 1e-3, run outside CI with
    the modulator bench's own measurement (python3 -m weldsm.modulator_bench --deck on a copy, at tt, with
-   the netlist of that CI). Its result is recorded below when the run ends.
+   the netlist of the .ci/run of commit 3ab7a28; the .ci/run of commit 83ffe93, whose circuits and decks are the
+   same, stopped at the same instants). It ran to its end:
+   0.0836% FS tracking error, 250.6 uA active current, no conservation miss, 921 points a clock and 4,896
+   CPU s, with the CI sharing the machine. The sine at slow in that CI ran to its end at 0.0897% FS, 492 points
+   a clock and 2,635 CPU s.
 
 Long decoupling devices
    The VDDSW decoupling was four PMOS of L = 10 um. A run of one comparator with clockgen and powergate
@@ -1144,7 +1148,8 @@ largest three-bin group in that band. With every term on and 5 samples a corner 
      - 13.42, 20.2 to 20.6
      - 18.35, 24.0 to 24.7
 
-A model run took 122 to 219 CPU s, 72 to 76 s of it in the quantizer's ramp and 22 to 84 s in int1_settle, the
+The .ci/run of commit 83ffe93 on a clean clone gave the same figures to the second decimal. A model run took
+122 to 219 CPU s, 72 to 76 s of it in the quantizer's ramp and 22 to 84 s in int1_settle, the
 other blocks 1 to 23 s each and the model itself 3 s.
 
 Noise gain of OTA1

@@ -24,63 +24,95 @@ INP/INN --[ integ1: Cs1, Cint1, DAC1, OTA1 ]--v1--[ integ2: Cs2, Cint2, DAC2, OT
 The first integrator (integ1: OTA1, Cs1, Cint1, DAC1 and its drivers) is drawn, and every bench that contains
 it simulates its extraction: Magic's netlist with each transistor's fingers joined and the coupling capacitors
 under 1 fF moved to ground (`make layout`). So the rows of ota1, integ1 and the whole circuit below are figures
-of the extracted integ1 with the other blocks on their schematics, and the rows of OTA2, integ2 and the
-comparators are schematic. The model does not exist yet. The figures come from `signoff run` in `.ci/run` on a clean
-clone of commit 997e9d7 (2026-12-24, 8 cores, empty HOME), which passed in 3,843 s with signoff/integ1.toml at
-SIGNOFF PASS and signoff/weldsm.toml at SIGNOFF OPEN, every failure listed in signoff/pending. The figures of
-the tt and slow sine runs are those its modulator bench printed. An earlier clean-clone run of commit e20dd25,
-whose benches differ only in the sine and DC decks, gave the same value for every other row.
-Mismatch rows use 5 fixed-seed samples.
+of the extracted integ1 with the other blocks on their schematics; the rows of OTA2, integ2 and the quantizer
+are schematic; sndr, sfdr and sndr_stretch are the model's, on block benches that hold the extracted integ1.
+The figures come from `signoff run` in `.ci/run` on a clean clone of commit 83ffe93 (2026-12-25, 8 cores shared with one
+other simulation, the own check below; empty HOME), which passed in 3,672 s with 20,222 s of CPU time summed over every process, with signoff/integ1.toml
+at SIGNOFF PASS and signoff/weldsm.toml at SIGNOFF OPEN, every failure listed in signoff/pending. Mismatch rows
+use 5 fixed-seed samples; the model's rows give the lowest of the 5 samples at each corner.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | 0.096 | 0.084 | stopped (pending) |
-| active_current (uA) | at most 600 | 251 | | |
-| powerdown_current, clock running (nA) | at most 200 | | | 131 |
+| function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | stopped (pending) | 0.0897 | stopped (pending) |
+| active_current (uA) | at most 600 | stopped (pending) |  |  |
+| powerdown_current, clock running (nA) | at most 200 |  |  | 131 |
 | wakeup, wakeup_stretch (us) | at most 3.0, 1.5 (stretch) | 0.385 | 1.75 | 2.34 |
-| bias_level (uA) | at least 0.5 | 10.1 | 5.55 | 16.0 |
+| bias_level (uA) | at least 0.5 | 10.1 | 5.55 | 16 |
 | bias_start (%) | at most 5 | 0 | 0 | 0 |
 | ota1_gain (dB) | at least 60 | 70.6 | 75.5 | 65.3 |
-| ota1_pm, ota1_cm_pm (deg) | at least 55, 45 | 80.6, 92.3 | 82.0, 92.2 | 75.8, 92.2 |
-| int1_settling (ns) | at most 195.3 | 86.0 | 132 | 66.2 |
+| ota1_pm, ota1_cm_pm (deg) | at least 55, 45 | 80.6, 92.3 | 82, 92.2 | 75.8, 92.2 |
+| int1_settling (ns) | at most 195.3 | 86 | 133 | 66.2 |
 | ota2_pm, ota2_cm_pm (deg) | at least 55, 45 | 89.7, 81.2 | 92.4, 83.3 | 88.9, 80.3 |
-| encoder_reset: unknown outputs after reset (RTL in Icarus) | 0 | 0 | | |
-| faststart_off, project row (% of bias) | at most 1 | 6.2e-05 | 2.1e-08 | 0.0039 |
+| encoder_reset: unknown outputs after reset (RTL in Icarus) | 0 | 0 |  |  |
+| sndr: SNDR in 20 kHz at -3 dBFS, bin 101 (model, 5 samples, lowest) | at least 72 | 78.6 | 79.4 | 77.5 |
+| sfdr: SFDR at -3 dBFS, bin 101 (model, 5 samples, lowest) | at least 78 | 92.9 | 93 | 89.7 |
+| sndr_stretch (model, 5 samples, lowest) | at least 78 (stretch) | 78.6 | 79.4 | 77.5 |
+| SNDR and SFDR with DEM_EN low (model, 5 samples, lowest; no row) | none | 59.3, 59.5 | 59.9, 60.2 | 58.4, 58.7 |
+| faststart_off, project row (% of bias) | at most 1 | 6.2e-05 | 2.05e-08 | 0.00388 |
 | cm_level, project row (mV) | at most 20 | 14.4 | 15.3 | 12.8 |
-| reset_sequence, project row (RTL in Icarus) | 0 | 0 | | |
+| reset_sequence, project row (RTL in Icarus) | 0 | 0 |  |  |
 | reset_supply_margin, reset_clock_margin, project rows (ns) | at least 0 | 9.65, 759 | 15.2, 752 | 7.08, 763 |
+| strobe_after_decision, strobe_before_feedback, project rows (ns) | at least 10, 20 | 15.7, 174 | 20.5, 168 | 12.7, 179 |
 | ota1_hold_pm, ota1_hold_cm_pm, project rows (deg) | at least 45 | 67.4, 79.2 | 71.1, 82.5 | 64.8, 80.9 |
-| ota2_hold_pm, ota2_hold_cm_pm, project rows (deg) | at least 45 | 78.9, 66.2 | 80.9, 67.0 | 76.8, 65.7 |
+| ota2_hold_pm, ota2_hold_cm_pm, project rows (deg) | at least 45 | 78.9, 66.2 | 80.9, 67 | 76.8, 65.7 |
 | ota1_swing_gain, project row (dB) | at least 60 | 70.3 | 75.2 | 63.6 |
 | int2_settling, project row (ns) | at most 195.3 | 128 | 185 | 99.9 |
-| code_conservation, encoder_events, project rows (clocks) | 0 | 0, 0 | 0, 0 | stopped, 0 |
-| int1_step_size, project row (%) | at most 1 | 0.041 | 0.438 | 0.285 |
-| bias_cut, project row (%) | at most 1 | 0.005 | 0.0076 | 0.0083 |
-| comparator_offset0 to 7, project rows: spread of each comparator's offset (mV, 5 samples) | at most 8 | 3.64 to 9.63 | 3.71 to 9.6 | 3.01 to 10.9 |
-| dac1_unit_sigma_extracted, dac1_unit_sigma: spread of the differential unit weights (%, extraction alone and 5 samples) | no limit | 0.337, 0.349 | | |
-| cs1_mismatch (%, 5 samples) | no limit | 0.055 | | |
-| int1_offset_mean, int1_offset_sigma (mV, 5 samples) | no limit | 0.255, 0.521 | | |
-| sndr, sfdr, sndr_stretch, agreement | | not built | | |
-| encoder_checks, encoder_shaping, flow_slack, flow_violations | | not built | | |
+| code_conservation, encoder_events, project rows (clocks) | 0 | stopped, 0 | 0, 0 | stopped, 0 |
+| int1_step_size, project row (%) | at most 1 | 0.0458 | 0.439 | 0.301 |
+| bias_cut, project row (%) | at most 1 | 0.00504 | 0.00758 | 0.00831 |
+| quantizer_threshold_error, project row (mV, schematic) | at most 15.6 | 2.5 | 2.5 | 2.5 |
+| comparator_offset_rms, project row: rms of the eight thresholds about nominal (mV, schematic, mean of 5 samples) | at most 8 | 6.07 | 6.86 | 7.1 |
+| dac1_unit_sigma_extracted, dac1_unit_sigma: spread of the differential unit weights (%, extraction alone and 5 samples) | no limit | 0.337, 0.349 |  |  |
+| cs1_mismatch (%, 5 samples) | no limit | 0.055 |  |  |
+| int1_offset_mean, int1_offset_sigma (mV, 5 samples) | no limit | 0.255, 0.521 |  |  |
+| agreement | at most 0.5 | not built |  |  |
+| encoder_checks, encoder_shaping, flow_slack, flow_violations |  | not built |  |  |
 
 signoff/integ1.toml passed with SIGNOFF PASS in the same run: no DRC error, an LVS match, and ota1_pm on Magic's
-own netlist of integ1 (area 2.08e5 um^2). integ1 now holds the power-down clamps of its plates, 20 devices more.
+own netlist of integ1 (area 2.08e5 um^2).
+
+The model (weldsm/model.py, run by the command bench `model`, weldsm/model_bench.py) steps the loop of the plan
+clock by clock with the RTL's encoder tree, bit-exact, and takes every circuit figure from seven block benches
+that it runs at its own corner and sample as parallel ngspice processes of one thread each: the gain of OTA1
+and OTA2 at three output levels, OTA1's integrating-phase loop and its .noise estimate, the first integrator's
+slew and settling over one clock, the DAC1 unit weights and capacitances of the extracted integ1 with the kit's
+cap_cmim matching, and the quantizer's thresholds with mismatch. Its terms are kT/C of Cs1, DAC1 and Cs2 at the
+corner's temperature, OTA1's noise, finite gain and its change over the swing, incomplete settling, comparator
+offsets and DAC1 unit weights, and each can be switched off in its tests. OTA noise is an estimate from .noise,
+since ngspice has no periodic noise analysis: it is referred to the input by the capacitance that phi2
+switches onto the summing node over Cs1, and the folded sampled thermal floor is added. SNDR is taken over 0 to
+20 kHz (bins 2 to 512 of 65,536 clocks, Hann window) with a -3 dBFS sine at bin 101 (3.945 kHz), so that
+harmonics two to five lie in band and count, and SFDR against the largest in-band spur. In the run above OTA1
+added 22.1 to 22.4, 20.2 to 20.6 and 24.0 to 24.7 uV rms at the input and kT/C 16.0, 13.4 and 18.3
+uV at tt, slow and fast, and a model run took 134 to 142, 147 to 209 and 121 to 130 CPU s, about half of it in
+the quantizer's ramp. A planted fault, one DAC1 unit with the gates of its p-plate switches crossed
+(tests/faults/dac_unit_gates_crossed.patch), is caught by sfdr through the model.
+
+The stretch row sndr_stretch is missed at fast in two of five samples, because of OTA1's noise, most of it
+flicker. Three
+sizings of OTA1 were run through the model at fast, and a 288 um input pair with top sources and trims at four
+times their area met it at every corner, but integ1 as redrawn by layout/integ1.py around that OTA1 took the
+first integrator's full-scale step 1.12% from nominal at fast against the 1% of int1_step_size, so none is
+adopted before the integrator is drawn by hand (signoff/pending, sndr_stretch_fast; doc/design_notes.rst, OTA1
+noise and the stretch row).
 
 Every whole-circuit run starts from a converged operating point: each capacitor plate has a clamp in
 power-down, and the modulator and wakeup benches fail on a failed operating point. The encoder runs whole in
-d_cosim, with the comparator outputs registered on a strobe from clockgen. The sine at fast still stops with a
-time step too small at 18.761 us, 11.4 ns after a CLK rise and before phic rises, so function and
-code_conservation have no value there and stand in signoff/pending. Every stop ends on a Newton iteration that
-fails at the smallest step with a singular matrix. Copies of the deck ran the sine at fast to its end with a
-1 fF floor on every node (which then stopped the sine at tt) or with reltol 1e-4 (1.8 times the cost). Neither
-is in the committed decks, and the cause is not known (doc/design_notes.rst, Stops at fast and a capacitance
-floor). In the .ci/run of commit
-016520f (clean clone, 8 cores, empty HOME; passed in 3,068 s) the sine ran to its end at tt and slow at 509 and
-492 points a clock in 2,868 and 2,662 CPU s, tracking within 0.096 and 0.084% FS with no conservation miss,
-against the goal of 30 CPU minutes for the typical run. `make benchmark` on commit d1cb88d, with up to eleven
-other simulations sharing the 8 cores, gave 3,396 CPU s, 508.9 points a clock and 0.096% FS (schematic, with the
-extracted integ1). A copy of the sine deck at fast with a 1 fF floor on every node ran to its end in 3,514 CPU s at
-501 points a clock (plain ngspice run of the copy, schematic with the extracted integ1).
+d_cosim, with the comparator outputs registered on a strobe from clockgen. In the run above the 200-clock sine
+stopped at 16.813 us at tt, ran to its end at slow (0.090% FS, 492 points a clock, 2,635 CPU s, no
+conservation miss) and stopped at 12.121 us at fast. ngspice-45 restarts a failed time step from the
+failed Newton iterate of the kit's PSP103 devices, and no option of it resets that point, so one diverging
+attempt ends a run with a time step too small, and any change to the circuit moves where that happens. The sine
+at tt had run to its end in every earlier CI (0.096% FS in that of commit d42f1f6, and 0.099% FS in that of
+commit a31d193, whose OTA1 and clock stacks differed); the quantizer's longer inner ladder segments, which
+brought comparator_offset_rms within its limit, moved the stop. So function_tt, function, active_current and
+code_conservation stand in signoff/pending with reasons that start with 'tool:'. The own check, the same sine
+at tt with reltol 1e-4 in place of 1e-3, outside CI, ran to its end: 0.084% FS, 251 uA active current,
+no conservation miss, 921 points a clock and 4,896 CPU s (the modulator bench's measurement on a copy of the deck
+with the netlist of the .ci/run of commit 3ab7a28, whose circuits are those of commit 83ffe93; extracted integ1) (doc/design_notes.rst,
+Stops of the sine after the ladder change; Stops at fast and a capacitance floor). `make benchmark` on commit
+d1cb88d, with up to eleven other simulations sharing the 8 cores, gave 3,396 CPU s, 508.9 points a clock and
+0.096% FS (schematic, with the extracted integ1), against the goal of 30 CPU minutes for the typical run.
 
 The DC runs at plus and minus 0.9 and 1.1 FS, 48 clocks after release at slow and fast, stay outside CI for
 their cost (`make fullscale`, signoff/fullscale/fullscale.toml). `make fullscale` on commit d1cb88d (schematic, with the
@@ -89,11 +121,10 @@ extracted integ1) met all four inputs at slow (decimated means within 0.107 and 
 time step too small, like the sine. The time-step trials, failures included, are in doc/design_notes.rst (Time
 stepping from a converged operating point, and Stops at fast and a capacitance floor).
 
-Comparators 7 and 4 miss the 8 mV offset row (schematic, .ci/run of commit 9e292c5: 9.63 mV at tt and 10.88 mV
-at fast for comparator 7, as in the table above, and 8.05 mV at fast for comparator 4). Eight
-resizings were tried on copies (signoff sim, schematic), and the one that met, 37.5 fF plates with a wider pair,
-doubles the load on v2 so that int2_step missed int2_settling at slow (doc/design_notes.rst, Comparator offset on
-its own taps).
+comparator_offset_rms takes the rms of the eight thresholds about their nominal values over 5 samples, 40 draws
+a corner. Each comparator's own spread over 25 draws (`make comparator-spread`, schematic) was 5.39 to 7.74 mV
+at every corner but one: comparator 7 at fast, 8.15 mV against the 8 mV budget, which stands in
+signoff/pending (doc/design_notes.rst, Each comparator's own spread).
 
 Rows that are not built stand in `signoff/pending` with their reasons, as do the rows that are missed and the
 items of the corner closure that are still open.
@@ -132,8 +163,9 @@ joined netlist of integ1 in every bench that contains it.
 
 ![integ1 layout](doc/integ1_layout.png)
 
-Three longer jobs stay outside CI. `make benchmark` runs the typical modulator bench on one thread and prints
-its CPU seconds, time points a clock and tracking error. `make crossings` runs each block's shortest bench at
+Four longer jobs stay outside CI. `make benchmark` runs the typical modulator bench on one thread and prints
+its CPU seconds, time points a clock and tracking error. `make comparator-spread` runs quantizer_thresholds with
+25 samples at each corner and prints each comparator's mean threshold and its own sigma. `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges (signoff/crossings/crossings.toml adds the two
 corners that cross the passives against the MOS devices) and writes doc/crossings.rst. `make fullscale` runs the whole
 circuit with DC inputs of plus and minus 0.9 and 1.1 FS at slow and fast (signoff/fullscale/fullscale.toml) and
@@ -150,8 +182,8 @@ IHP SG13G2 PDK under `$PDK_ROOT`.
 | circuits/ | one block a file, hand-written SPICE: ota1, ota2, dac8, integ1, integ2, comparator, quantizer, bias, clockgen, powergate, and the modulator top level |
 | logic/ | the encoder, output code and wake-up sequencer in SystemVerilog, and the d_cosim wrapper |
 | benches/ | ngspice benches of the specification rows and of single blocks, and the Icarus reset bench |
-| weldsm/ | sizing tables, decimation, the measurements of the whole-circuit benches, and the joining of the extraction's transistor fingers |
+| weldsm/ | sizing tables, decimation, the model, its spectrum and its command bench, the measurements of the whole-circuit and block benches, the comparators' spread, and the joining of the extraction's transistor fingers |
 | layout/ | the first integrator drawn in gdstk from the kit's PCells (`make layout`) |
 | signoff/ | the sign-off configurations of the macro and of the drawn first integrator, the locked limits, the list of open items, and the crossings configuration |
 | doc/ | design review, design notes, the crossings record and a picture of the integ1 layout |
-| tests/ | tests of the measurements and the planted faults |
+| tests/ | tests of the model, the spectrum and the measurements, their test cases, and the planted faults |
