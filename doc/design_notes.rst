@@ -542,6 +542,12 @@ Each comparator's own spread
    25 draws read 6.74 mV at fast. Comparators 0 and 7, at the ladder's ends, spread most at fast; the cause
    of their larger spread was not sought.
 
+comparator_offset_rms at one corner
+   The row listed samples but no corners, and signoff runs a sample row at the typical corner alone, so the
+   .ci/run of commit a31d193 judged it at tt only (6.07 mV) while the 5-sample figures at slow and fast came
+   from signoff sim runs. The row now lists the three corners, and the .ci/run of commit 83ffe93 read 6.07,
+   6.86 and 7.10 mV at tt, slow and fast (schematic, mean of 5 samples), at the cost of ten more runs of quantizer_thresholds a CI.
+
 Logic
 -----
 
@@ -944,27 +950,29 @@ Newton attempts in the clock stacks
    ngspice-45 restarts a failed time step from the failed Newton iterate of the kit's PSP103 devices, so one
    diverging attempt can end a run with "timestep too small" (tool notes). With the third OTA1 attempt above, the
    wakeup bench at fast, which had run its 20 us before, stopped at 16.027 us, 11.5 ns after a CLK rise
-   (signoff sim of wakeup at fast, extracted integ1). Failed attempts come most where a stack's internal node is
+   (signoff sim of wakeup at fast, extracted integ1, on a copy of commit 95cba7a with that OTA1). Failed attempts come most where a stack's internal node is
    precharged from the output and then switched from below. A copy with the CLK device of clockgen's input stack
    at the output end, the two pdb devices below it, and c1, the later input of phic's NAND, at its output end
    ran that wakeup at fast to its end (ready 2.73 us, cm_level 12.9 mV, reset margins 7.08 and 763 ns), with
    strobe_after_decision 12.66 ns, strobe_before_feedback 178.5 ns and powerdown 131.65 nA at fast (signoff sim
-   of each). In the .ci/run of commit a31d193, which held both changes, int2_step at slow then reached its
+   of each at fast on the circuits of commit a31d193, extracted integ1). In the .ci/run of commit a31d193, which held both changes, int2_step at slow then reached its
    operating point only by ngspice's transient fallback, while the same bench with the old stacks converged in
-   dynamic gmin stepping (signoff sim at slow). The stacks are not changed.
+   dynamic gmin stepping (signoff sim at slow on a copy of commit a31d193 with the old stacks, extracted
+   integ1). The stacks are not changed.
 
 Stops of the sine after the ladder change
    ngspice-45 restarts a failed time step from the failed Newton iterate of the kit's PSP103 devices, and no
    option of ngspice-45 resets that retry point, so a diverging attempt ends a run with a time step too small
    and any change to the circuit moves where that happens (tool notes). With the quantizer's inner ladder
    segments 4.2% longer (Threshold gain and comparator offset), the whole circuit differs from that of
-   commit d42f1f6 in those seven resistors alone, and in the .ci/run of commit 3ab7a28 the 200-clock sine
+   commit d42f1f6 in the ladder's sixteen segments alone (9.04 um, the seven inner ones 9.75 um, against
+   9.35 um), and in the .ci/run of commit 3ab7a28 the 200-clock sine
    stopped at tt at 16.813 us, 16.2 ns after a CLK rise, and at fast at 12.121 us, 11.4 ns after a CLK rise
-   (the run was ended before the sine at slow finished). The sine at tt had run to its end in every earlier
-   CI. function_tt, function, active_current and code_conservation stand in signoff/pending with reasons that
+   (the run was ended before the sine at slow finished). The sine at tt had run to its end in the CIs of commits
+   016520f, d42f1f6 and a31d193. function_tt, function, active_current and code_conservation stand in signoff/pending with reasons that
    start with 'tool:'. The own check is the same deck with reltol 1e-4 in place of 1e-3, run outside CI with
    the modulator bench's own measurement (python3 -m weldsm.modulator_bench --deck on a copy, at tt, with
-   the netlist of the .ci/run of commit 3ab7a28; the .ci/run of commit 83ffe93, whose circuits and decks are the
+   the netlist of the .ci/run of commit 3ab7a28, extracted integ1; the .ci/run of commit 83ffe93, whose circuits and decks are the
    same, stopped at the same instants). It ran to its end:
    0.0836% FS tracking error, 250.6 uA active current, no conservation miss, 921 points a clock and 4,896
    CPU s, with the CI sharing the machine. The sine at slow in that CI ran to its end at 0.0897% FS, 492 points
@@ -1166,7 +1174,8 @@ OTA1 noise and the stretch row
    With the referral above, OTA1 gave 22.1 to 22.4 uV at the input at tt and 24.0 to 24.7 uV at fast, and the
    stretch row sndr_stretch read 77.52 dB at fast in two of five samples against 78 dB (signoff sim of model,
    commit 09dab78). The .noise estimate at fast was 9.12 uV from 1 Hz to 20 kHz, 90% of it flicker, and per
-   device (output noise from 78 Hz to 20 kHz) the input pair gave 46%, the top sources 28%, the sinks 14% and the
+   device (output noise from 78 Hz to 20 kHz, a plain ngspice copy of the ota1_noise deck at fast, schematic,
+   commit 95cba7a) the input pair gave 46%, the top sources 28%, the sinks 14% and the
    trim devices 12%. The earlier objection to a wider pair, its gate on the summing node, does not hold for the
    flicker term, which the noise gain above carries; the pair's capacitance enters only through the folded
    thermal term. Copies of ota1_noise at fast (schematic, commit 95cba7a) gave:
@@ -1178,8 +1187,9 @@ OTA1 noise and the stretch row
    - the last with sinks at 8 um: 6.32 uV, but the sink current fell and the output common mode sat 146 mV
      above VCMO.
 
-   Three of them were run through the model at fast (signoff sim of model, 5 samples, each on a copy with
-   integ1 redrawn by make layout from the changed netlist):
+   Three of them were run through the model at fast (signoff sim of model, 5 samples, each on a copy of commit
+   95cba7a with integ1 redrawn by make layout from the changed netlist; model figures, DAC1 units from that
+   extraction):
 
    .. list-table::
       :header-rows: 1
@@ -1205,10 +1215,11 @@ OTA1 noise and the stretch row
    The third met the stretch row at every corner in a clean-clone .ci/run of commit a31d193 (lowest of five
    samples 79.60, 80.40 and 78.54 dB at tt, slow and fast; OTA1 loop at fast 65.8 dB, 74.3 deg, 14.8 MHz;
    swing gain 64.0 dB), but that run failed: the first integrator's full-scale step on the redrawn integ1 was
-   0.82% at tt and 1.12% at fast against the 1% of int1_step_size, against 0.05% at tt with the same OTA1 on
-   the schematic integ1 and 0.10% at tt with attempt 1 on its own redrawn integ1 (signoff sim of int1_step
-   at tt). layout/integ1.py places and routes from the netlists, so a wider pair moves every channel,
-   and the DAC1 units' spread on that extraction rose from 0.34% to 0.47% (dac1_units at tt, no mismatch),
+   0.82% at tt and 1.12% at fast against the 1% of int1_step_size (extracted), against 0.05% at tt with the same
+   OTA1 on the schematic integ1 and 0.10% at tt with attempt 1 on its own redrawn and extracted integ1 (signoff
+   sim of int1_step at tt on commit a31d193 and on a copy of it). layout/integ1.py places and routes from the netlists, so a wider pair moves every channel,
+   and the DAC1 units' spread on that extraction rose from 0.337% to 0.473% (dac1_unit_sigma_extracted
+   in the .ci/runs of commits 83ffe93 and a31d193),
    which lowers the DEM-off figures. The same run's sine at slow stopped with a time step too small at
    73.461 us. None of the three is adopted: OTA1's sizes wait for the integrator drawn by hand, whose wiring
    does not follow the netlist, and sndr_stretch stands in signoff/pending.

@@ -93,8 +93,8 @@ flicker. Three
 sizings of OTA1 were run through the model at fast, and a 288 um input pair with top sources and trims at four
 times their area met it at every corner, but integ1 as redrawn by layout/integ1.py around that OTA1 took the
 first integrator's full-scale step 1.12% from nominal at fast against the 1% of int1_step_size, so none is
-adopted before the integrator is drawn by hand (signoff/pending, sndr_stretch_fast; doc/design_notes.rst, OTA1
-noise and the stretch row).
+adopted before the integrator is drawn by hand (.ci/run of commit a31d193, extracted; model runs on copies;
+signoff/pending, sndr_stretch_fast; doc/design_notes.rst, OTA1 noise and the stretch row).
 
 Every whole-circuit run starts from a converged operating point: each capacitor plate has a clamp in
 power-down, and the modulator and wakeup benches fail on a failed operating point. The encoder runs whole in
@@ -103,9 +103,9 @@ stopped at 16.813 us at tt, ran to its end at slow (0.090% FS, 492 points a cloc
 conservation miss) and stopped at 12.121 us at fast. ngspice-45 restarts a failed time step from the
 failed Newton iterate of the kit's PSP103 devices, and no option of it resets that point, so one diverging
 attempt ends a run with a time step too small, and any change to the circuit moves where that happens. The sine
-at tt had run to its end in every earlier CI (0.096% FS in that of commit d42f1f6, and 0.099% FS in that of
-commit a31d193, whose OTA1 and clock stacks differed); the quantizer's longer inner ladder segments, which
-brought comparator_offset_rms within its limit, moved the stop. So function_tt, function, active_current and
+at tt had run to its end in the earlier CIs recorded here (0.096% FS in those of commits 016520f and d42f1f6, and
+0.099% FS in that of commit a31d193, whose OTA1 and clock stacks differed); the quantizer's re-sized ladder (inner segments 4.2%
+longer than the others), which brought comparator_offset_rms within its limit, moved the stop. So function_tt, function, active_current and
 code_conservation stand in signoff/pending with reasons that start with 'tool:'. The own check, the same sine
 at tt with reltol 1e-4 in place of 1e-3, outside CI, ran to its end: 0.084% FS, 251 uA active current,
 no conservation miss, 921 points a clock and 4,896 CPU s (the modulator bench's measurement on a copy of the deck
@@ -122,7 +122,8 @@ time step too small, like the sine. The time-step trials, failures included, are
 stepping from a converged operating point, and Stops at fast and a capacitance floor).
 
 comparator_offset_rms takes the rms of the eight thresholds about their nominal values over 5 samples, 40 draws
-a corner. Each comparator's own spread over 25 draws (`make comparator-spread`, schematic) was 5.39 to 7.74 mV
+a corner. Each comparator's own spread over 25 draws (`make comparator-spread`, schematic, on commits c40f290 and
+95cba7a, whose quantizer is the one above) was 5.39 to 7.74 mV
 at every corner but one: comparator 7 at fast, 8.15 mV against the 8 mV budget, which stands in
 signoff/pending (doc/design_notes.rst, Each comparator's own spread).
 
