@@ -19,6 +19,22 @@ INP/INN --[ integ1: Cs1, Cint1, DAC1, OTA1 ]--v1--[ integ2: Cs2, Cint2, DAC2, OT
    powergate switches VDDSW for clockgen drivers, DAC drivers, quantizer and logic
 ```
 
+| Pin | Level | Source impedance in the benches |
+|---|---|---|
+| VDD | 1.08 to 1.32 V | 0.5 Ohm |
+| VREFP | 0.50 V | 5 Ohm |
+| VREFN | 0.00 V | 5 Ohm |
+| VCM | 0.25 V, also the input common mode | 5 Ohm |
+| INP, INN | VCM ± 0.25 V at full scale | 1 kOhm each |
+| CLK | 2.56 MHz, 0 to VDD | 50 Ohm |
+| PD | high for power-down | 1 kOhm |
+
+These reference and common-mode levels are the only ones supported. VCM sets the common mode of the OTAs'
+PMOS input pairs, and the input, VCM and summing-node switches are single NMOS devices sized for 0.25 V, so
+the references can't be shifted with their span kept. A VCM at mid-supply fails: a whole-circuit run at slow
+(extracted integ1) with VCM at 0.60 V, VREFP at 0.85 V, VREFN at 0.35 V and a +0.2 V dc input held OTA1's
+output common mode near ground after the integrator reset, and the output codes no longer followed the input.
+
 ## Results
 
 The first integrator (integ1: OTA1, Cs1, Cint1, DAC1 and its drivers) is drawn, and every bench that contains
@@ -30,13 +46,16 @@ The figures come from `signoff run` in `.ci/run` on a clean clone of commit 83ff
 other simulation, the own check below; empty HOME), which passed in 3,672 s with 20,222 s of CPU time summed over every process, with signoff/integ1.toml
 at SIGNOFF PASS and signoff/weldsm.toml at SIGNOFF OPEN, every failure listed in signoff/pending. Mismatch rows
 use 5 fixed-seed samples; the model's rows give the lowest of the 5 samples at each corner.
+The wakeup bench samples each OTA output common mode and bias current at the end of every clock phase and
+takes its settled value as the mean over the last 2 us of the 20 us run. The wake-up time counts to that value,
+not to VCMO, and the settled offset from VCMO is the cm_level row.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | function_tt, function: tracking error after sinc3 by 16 (%FS) | at most 1.0 | stopped (pending) | 0.0897 | stopped (pending) |
 | active_current (uA) | at most 600 | stopped (pending) |  |  |
 | powerdown_current, clock running (nA) | at most 200 |  |  | 131 |
-| wakeup, wakeup_stretch (us) | at most 3.0, 1.5 (stretch) | 0.385 | 1.75 | 2.34 |
+| wakeup, wakeup_stretch: from the PD fall until each OTA output common mode stays within 20 mV of its own settled value and each bias current within 5% of its own (us) | at most 3.0, 1.5 (stretch) | 0.385 | 1.75 | 2.34 |
 | bias_level (uA) | at least 0.5 | 10.1 | 5.55 | 16 |
 | bias_start (%) | at most 5 | 0 | 0 | 0 |
 | ota1_gain (dB) | at least 60 | 70.6 | 75.5 | 65.3 |
@@ -49,7 +68,7 @@ use 5 fixed-seed samples; the model's rows give the lowest of the 5 samples at e
 | sndr_stretch (model, 5 samples, lowest) | at least 78 (stretch) | 78.6 | 79.4 | 77.5 |
 | SNDR and SFDR with DEM_EN low (model, 5 samples, lowest; no row) | none | 59.3, 59.5 | 59.9, 60.2 | 58.4, 58.7 |
 | faststart_off, project row (% of bias) | at most 1 | 6.2e-05 | 2.05e-08 | 0.00388 |
-| cm_level, project row (mV) | at most 20 | 14.4 | 15.3 | 12.8 |
+| cm_level, project row: settled OTA output common modes against VCMO (mV) | at most 20 | 14.4 | 15.3 | 12.8 |
 | reset_sequence, project row (RTL in Icarus) | 0 | 0 |  |  |
 | reset_supply_margin, reset_clock_margin, project rows (ns) | at least 0 | 9.65, 759 | 15.2, 752 | 7.08, 763 |
 | strobe_after_decision, strobe_before_feedback, project rows (ns) | at least 10, 20 | 15.7, 174 | 20.5, 168 | 12.7, 179 |
