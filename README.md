@@ -32,8 +32,9 @@ INP/INN --[ integ1: Cs1, Cint1, DAC1, OTA1 ]--v1--[ integ2: Cs2, Cint2, DAC2, OT
 These reference and common-mode levels are the only ones supported. VCM sets the common mode of the OTAs'
 PMOS input pairs, and the input, VCM and summing-node switches are single NMOS devices sized for 0.25 V, so
 the references can't be shifted with their span kept. A VCM at mid-supply fails: a whole-circuit run at slow
-(extracted integ1) with VCM at 0.60 V, VREFP at 0.85 V, VREFN at 0.35 V and a +0.2 V dc input held OTA1's
-output common mode near ground after the integrator reset, and the output codes no longer followed the input.
+made outside CI (extracted integ1) with VCM at 0.60 V, VREFP at 0.85 V, VREFN at 0.35 V and a +0.2 V dc input
+held OTA1's output common mode near ground after the integrator reset, and the output codes no longer followed
+the input.
 
 ## Results
 
