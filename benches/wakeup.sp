@@ -1,7 +1,8 @@
 * weldsm waking from power-down, released just after a clock rise
 .include macro.sp
 
-.param tclk=390.625n tedge=1n trelease=1.175u tstop=20u vcmin=0.25
+* the settled values are the means of the last 2 us, which start 6.5 us after the slowest wake-up (fast)
+.param tclk=390.625n tedge=1n trelease=1.175u tstop=12u vcmin=0.25
 
 * input at mid-scale, 1 kOhm per side
 vinp inp_source 0 {vcmin}

@@ -20,6 +20,7 @@ SETTLE = 1024
 SIGNAL_BIN = 101
 BAND_BIN = LENGTH * model.BAND_HZ / model.CLOCK_HZ
 AMPLITUDE_DBFS = -3.0
+NICE = 10
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 
@@ -132,6 +133,11 @@ def read_figures(text, names, where):
     return found
 
 
+def lower_priority():
+    """The block benches give way to the whole-circuit runs, which start beside them and take longer."""
+    os.nice(NICE)
+
+
 def run_blocks(folder, header, netlist):
     """Every block bench as its own ngspice process, all at once, one thread each. Returns each block's log
     text and CPU seconds."""
@@ -143,7 +149,8 @@ def run_blocks(folder, header, netlist):
         deck_text = with_parameters((BENCHES / block.deck).read_text(), block.parameters)
         (place / "run.sp").write_text(compose(deck_text, header, netlist_text, netlist))
         log = open(place / "run.log", "w")
-        started[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log)
+        started[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                                          preexec_fn=lower_priority), log)
 
     results = {}
     waiting = {process.pid: name for name, (process, _) in started.items()}

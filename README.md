@@ -48,8 +48,10 @@ other simulation, the own check below; empty HOME), which passed in 3,672 s with
 at SIGNOFF PASS and signoff/weldsm.toml at SIGNOFF OPEN, every failure listed in signoff/pending. Mismatch rows
 use 5 fixed-seed samples; the model's rows give the lowest of the 5 samples at each corner.
 The wakeup bench samples each OTA output common mode and bias current at the end of every clock phase and
-takes its settled value as the mean over the last 2 us of the 20 us run. The wake-up time counts to that value,
-not to VCMO, and the settled offset from VCMO is the cm_level row.
+takes its settled value as the mean over the last 2 us of the run, which ends at 12 us. The wake-up time counts
+to that value, not to VCMO, and the settled offset from VCMO is the cm_level row. In the run above the bench ran
+20 us; cut at 12 us its records give the same wake-up times and cm_level within 0.15 mV (doc/design_notes.rst,
+CI time on a slower machine).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -174,7 +176,10 @@ make test
 ```
 
 `.ci/run` builds everything, passes the tests and then runs `signoff run` on every configuration in
-`signoff/`, which simulates the modulator at every corner along with the other benches.
+`signoff/`, which simulates the modulator at every corner along with the other benches. The configurations run
+side by side with at least 18 jobs, so the three whole-circuit sines, the longest runs, start with the model's
+15 samples and keep a core each at a raised priority. The last line gives the wall time and the CPU time summed
+over every process.
 
 The first integrator is drawn. `make layout` (part of `make`) writes build/layout/integ1.gds, has signoff
 extract it with Magic, and joins each extracted transistor's fingers into one device for the simulations;
