@@ -1016,9 +1016,12 @@ CI time on a slower machine
    configurations side by side. The modulator bench starts ngspice at nice -10 where the system allows it, and
    the model bench starts its block benches at nice 10, so each sine keeps a core while the other benches share
    the rest. A replay of that run's job times under these rules (processor sharing by nice weight on 8 cores)
-   ends the spec check with the sine at slow, 5,773 s in, and gives no other bench more than 4,300 s of wall
-   time. The time-outs of the long benches were raised to suit: model 60 minutes, wakeup 180, and int1_step,
-   int1_offset and quantizer_thresholds 90.
+   ends the spec check with the sine at slow, 5,773 s in. The time-outs of the long benches were raised to suit:
+   model 60 minutes, wakeup 180, and int1_step, int1_offset and quantizer_thresholds 90. The .ci/run of commit
+   74bd448 on the same machine, with nothing else running, passed in 6,836 s with 48,218 CPU s. It spent 108 s
+   before the checks, 5,927 s in the spec check, which the sine at slow ended (started 9 s in, 5,908 CPU s), and
+   801 s in the faults check, whose model samples now run in one round. The longest other runs took 3,362 s
+   (wakeup), 2,887 s (int1_step at slow) and 1,975 s (quantizer_thresholds) of wall time.
 
    The wakeup bench now ends at 12 us in place of 20 us. The records of that .ci/run cut at 12 us give the
    same ready times, bias currents and reset margins at every corner, and cm_level within 0.15 mV (14.26, 15.29

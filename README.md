@@ -43,15 +43,15 @@ it simulates its extraction: Magic's netlist with each transistor's fingers join
 under 1 fF moved to ground (`make layout`). So the rows of ota1, integ1 and the whole circuit below are figures
 of the extracted integ1 with the other blocks on their schematics; the rows of OTA2, integ2 and the quantizer
 are schematic; sndr, sfdr and sndr_stretch are the model's, on block benches that hold the extracted integ1.
-The figures come from `signoff run` in `.ci/run` on a clean clone of commit 83ffe93 (2026-12-25, 8 cores shared with one
-other simulation, the own check below; empty HOME), which passed in 3,672 s with 20,222 s of CPU time summed over every process, with signoff/integ1.toml
-at SIGNOFF PASS and signoff/weldsm.toml at SIGNOFF OPEN, every failure listed in signoff/pending. Mismatch rows
-use 5 fixed-seed samples; the model's rows give the lowest of the 5 samples at each corner.
+The figures come from `signoff run` in `.ci/run` on a clean clone of commit 74bd448 (2026-12-26, 8 cores with
+nothing else running, empty HOME), which passed in 6,836 s with 48,218 s of CPU time summed over every process, with
+signoff/integ1.toml at SIGNOFF PASS and signoff/weldsm.toml at SIGNOFF OPEN, every failure listed in signoff/pending.
+Its circuits and benches are those of commit 83ffe93 but for the length of the wakeup run, and every figure but
+cm_level equals that commit's .ci/run. Mismatch rows use 5 fixed-seed samples; the model's rows give the lowest of
+the 5 samples at each corner.
 The wakeup bench samples each OTA output common mode and bias current at the end of every clock phase and
 takes its settled value as the mean over the last 2 us of the run, which ends at 12 us. The wake-up time counts
-to that value, not to VCMO, and the settled offset from VCMO is the cm_level row. In the run above the bench ran
-20 us; cut at 12 us its records give the same wake-up times and cm_level within 0.15 mV (doc/design_notes.rst,
-CI time on a slower machine).
+to that value, not to VCMO, and the settled offset from VCMO is the cm_level row.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ CI time on a slower machine).
 | sndr_stretch (model, 5 samples, lowest) | at least 78 (stretch) | 78.6 | 79.4 | 77.5 |
 | SNDR and SFDR with DEM_EN low (model, 5 samples, lowest; no row) | none | 59.3, 59.5 | 59.9, 60.2 | 58.4, 58.7 |
 | faststart_off, project row (% of bias) | at most 1 | 6.2e-05 | 2.05e-08 | 0.00388 |
-| cm_level, project row: settled OTA output common modes against VCMO (mV) | at most 20 | 14.4 | 15.3 | 12.8 |
+| cm_level, project row: settled OTA output common modes against VCMO (mV) | at most 20 | 14.3 | 15.3 | 12.8 |
 | reset_sequence, project row (RTL in Icarus) | 0 | 0 |  |  |
 | reset_supply_margin, reset_clock_margin, project rows (ns) | at least 0 | 9.65, 759 | 15.2, 752 | 7.08, 763 |
 | strobe_after_decision, strobe_before_feedback, project rows (ns) | at least 10, 20 | 15.7, 174 | 20.5, 168 | 12.7, 179 |
@@ -121,7 +121,7 @@ signoff/pending, sndr_stretch_fast; doc/design_notes.rst, OTA1 noise and the str
 Every whole-circuit run starts from a converged operating point: each capacitor plate has a clamp in
 power-down, and the modulator and wakeup benches fail on a failed operating point. The encoder runs whole in
 d_cosim, with the comparator outputs registered on a strobe from clockgen. In the run above the 200-clock sine
-stopped at 16.813 us at tt, ran to its end at slow (0.090% FS, 492 points a clock, 2,635 CPU s, no
+stopped at 16.813 us at tt, ran to its end at slow (0.090% FS, 492 points a clock, 5,908 CPU s, no
 conservation miss) and stopped at 12.121 us at fast. ngspice-45 restarts a failed time step from the
 failed Newton iterate of the kit's PSP103 devices, and no option of it resets that point, so one diverging
 attempt ends a run with a time step too small, and any change to the circuit moves where that happens. The sine
