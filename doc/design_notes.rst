@@ -1005,38 +1005,44 @@ make benchmark on a bench with pending rows
    left to signoff run and signoff/pending.
 
 CI time on a slower machine
-   The .ci/run of commit 6533814 passed in 7,689 s on an 8-core machine on which the sine at slow took 5,730 CPU s,
-   against 2,635 s for the same run on the machine of the earlier CIs, and a CI with a limit of 7,200 s was ended
-   in its spec check. signoff starts the benches in the order of the rows, so the model's 15 samples, each seven
-   block benches at once, took the 8 jobs first. The sines at tt, slow and fast started 426, 754 and 756 s into the
-   spec check, and the one at slow ended 6,527 s into it. The planted fault that moves sfdr then ran the model's
-   15 samples again, in two rounds, for 1,015 s (run folders of that .ci/run).
+   The .ci/run of commit 6533814 (extracted integ1) passed in 7,689 s on an 8-core machine on which the sine at
+   slow took 5,730 CPU s, against 2,635 s for the same run on the machine of the earlier CIs, and a CI with a
+   limit of 7,200 s was ended in its spec check. signoff starts the benches in the order of the rows, so the
+   model's 15 samples, each seven block benches at once, took the 8 jobs first. The sines at tt, slow and fast
+   started 426, 754 and 756 s into the spec check, and the one at slow ended 6,527 s into it. The planted fault
+   that moves sfdr then ran the model's 15 samples again, in two rounds, for 1,015 s (run folders of that
+   .ci/run).
 
    .ci/run now gives signoff at least 18 jobs, so the three sines start with the model's samples, and runs the
-   configurations side by side. The modulator bench starts ngspice at nice -10 where the system allows it, and
-   the model bench starts its block benches at nice 10, so each sine keeps a core while the other benches share
-   the rest. A replay of that run's job times under these rules (processor sharing by nice weight on 8 cores)
-   ends the spec check with the sine at slow, 5,773 s in. The time-outs of the long benches were raised to suit:
-   model 60 minutes, wakeup 180, and int1_step, int1_offset and quantizer_thresholds 90. The .ci/run of commit
-   74bd448 on the same machine, with nothing else running, passed in 6,836 s with 48,218 CPU s. It spent 108 s
-   before the checks, 5,927 s in the spec check, which the sine at slow ended (started 9 s in, 5,908 CPU s), and
-   801 s in the faults check, whose model samples now run in one round. The longest other runs took 3,362 s
-   (wakeup), 2,887 s (int1_step at slow) and 1,975 s (quantizer_thresholds) of wall time.
+   configurations side by side. The modulator bench starts ngspice at nice -10 where the system allows it, and the
+   model bench starts its block benches at nice 10, so each sine keeps a core while the other benches share the
+   rest. A replay of that run's job times under these rules (processor sharing by nice weight on 8 cores, a script
+   run outside the project on that run's folders) ends the spec check with the sine at slow, 5,773 s in. The
+   time-outs of the long benches were raised to suit: model 60 minutes, wakeup 180, and int1_step, int1_offset and
+   quantizer_thresholds 90. The .ci/run of commit 74bd448 (extracted integ1) on the same machine, with nothing
+   else running, passed in 6,836 s with 48,218 CPU s. It spent 108 s before the checks, 5,927 s in the spec check,
+   which the sine at slow ended (started 9 s in, 5,908 CPU s), and 801 s in the faults check, whose model samples
+   now run in one round. The longest other runs took 3,362 s (wakeup), 2,887 s (int1_step at slow) and 1,975 s
+   (quantizer_thresholds) of wall time.
 
-   The wakeup bench now ends at 12 us in place of 20 us. The records of that .ci/run cut at 12 us give the
-   same ready times, bias currents and reset margins at every corner, and cm_level within 0.15 mV (14.26, 15.29
-   and 12.75 mV at tt, slow and fast, against 14.40, 15.26 and 12.75 mV), through weldsm.wakeup_post. A run of
-   the 12 us deck at fast gave 2.338 us and 12.75 mV in 1,342 s against 2,292 s (signoff sim on a copy of commit
-   6533814, extracted integ1). Cut at 10 us the same records moved cm_level by up to 1 mV and the ready time at
-   tt and slow, because the mean of the last 2 us follows the code pattern, so the run is not cut further.
+   The wakeup bench now ends at 12 us in place of 20 us. The records of that .ci/run cut at 12 us give the same
+   ready times, bias currents and reset margins at every corner (extracted integ1), and cm_level within 0.15 mV
+   (14.26, 15.29 and 12.75 mV at tt, slow and fast, against 14.40, 15.26 and 12.75 mV), through
+   weldsm.wakeup_post. A run of the 12 us deck at fast gave 2.338 us and 12.75 mV in 1,342 s against 2,292 s
+   (signoff sim on a copy of commit 6533814, extracted integ1). Cut at 10 us the same records moved cm_level by up
+   to 1 mV and the ready time at tt and slow, because the mean of the last 2 us follows the code pattern, so the
+   run is not cut further.
 
    Two looser truncation tolerances were run on the 200-clock sine at every corner (signoff sim on copies of
    commit 6533814, extracted integ1, one thread each, up to six runs sharing the machine). With xtrtol 20 the sine
    stopped at 43.766 us at tt, 14.086 us at slow and 13.293 us at fast. With xtrtol 12 it stopped at 18.764 us at
    tt and 51.184 us at fast, and ran to its end at slow with 0.0775% FS, no conservation miss, 445 points a clock
    and 5,430 CPU s, against 5,730 CPU s with xtrtol 7. The decks keep xtrtol 7. A 6 us copy of the sine at slow
-   took 219 s of wall time on four threads against 435 s on one, at 3.8 times the CPU. Every run keeps one
-   thread, which the job count assumes.
+   took 219 s of wall time on four threads against 435 s on one, at 3.8 times the CPU. Every run keeps one thread,
+   which the job count assumes. On 6 us copies at slow, the markers every 2 ns in place of 1 ns from 12 to 24 ns
+   after each edge stopped the sine at 1.974 us, with or without a 40 ns maximum step, and the 40 ns maximum step
+   alone saved 3% of the points (468.7 against 482.1 a clock), so neither is taken. The 6 us copies too ran
+   through signoff sim on copies of commit 6533814 with the extracted integ1.
 
 First integrator, drawn
 -----------------------

@@ -46,8 +46,8 @@ are schematic; sndr, sfdr and sndr_stretch are the model's, on block benches tha
 The figures come from `signoff run` in `.ci/run` on a clean clone of commit 74bd448 (2026-12-26, 8 cores with
 nothing else running, empty HOME), which passed in 6,836 s with 48,218 s of CPU time summed over every process, with
 signoff/integ1.toml at SIGNOFF PASS and signoff/weldsm.toml at SIGNOFF OPEN, every failure listed in signoff/pending.
-Its circuits and benches are those of commit 83ffe93 but for the length of the wakeup run, and every figure but
-cm_level equals that commit's .ci/run. Mismatch rows use 5 fixed-seed samples; the model's rows give the lowest of
+Its circuits and benches are those of commit 83ffe93 but for the length of the wakeup run, and every value in its
+values.csv but cm_level equals that of the .ci/run of commit 6533814, whose circuits are the same. Mismatch rows use 5 fixed-seed samples; the model's rows give the lowest of
 the 5 samples at each corner.
 The wakeup bench samples each OTA output common mode and bias current at the end of every clock phase and
 takes its settled value as the mean over the last 2 us of the run, which ends at 12 us. The wake-up time counts
